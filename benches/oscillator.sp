@@ -1,0 +1,75 @@
+Oscillator bench: frequency, reset pulse and ramp peak with real loads
+* ---------------------------------------------------------------------------
+* oscillator.sp  oscillator frequency with its real loads
+* ---------------------------------------------------------------------------
+
+.include ../cells/bias_reference.spice
+.include ../cells/oscillator.spice
+.include ../cells/pwm_comparator.spice
+.include ../cells/gate_driver.spice
+.include ../cells/power_switch.spice
+
+* ---------------------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------------------
+
+* The rail rises in 1 us so that the run starts from the all-off state. The
+* operating point of the running circuit is not found reliably at slow_cold.
+vsupply    supply         0    pwl(0 0 1u {vdd})
+rsupply    supply         vdd  2
+
+* ---------------------------------------------------------------------------
+* Reference and oscillator
+* ---------------------------------------------------------------------------
+
+* the error amplifier output of the reference sinks straight from vdd
+xbias      vdd 0 ibias_osc ibias_pwm vdd ibias_drv  bias_reference
+xosc       vdd 0 ibias_osc ramp clk                 oscillator
+
+* ---------------------------------------------------------------------------
+* Loads
+* ---------------------------------------------------------------------------
+
+vcontrol   control_source 0    1.3
+rcontrol   control_source vc   10k
+xpwm       vdd 0 ibias_pwm ramp vc set              pwm_comparator
+
+venable    enable_source  0    {vdd}
+renable    enable_source  en   1k
+xdrv       vdd vdd 0 ibias_drv set clk en gate      gate_driver
+
+xswitch    sw gate 0                                power_switch
+rswitch    vdd            sw   1k
+
+* routing as in the top cell
+cw_ramp    ramp           0    15f
+cw_clk     clk            0    15f
+cw_vc      vc             0    10f
+cw_set     set            0    10f
+cw_gate    gate           0    60f
+
+* ---------------------------------------------------------------------------
+* Measurement
+* ---------------------------------------------------------------------------
+
+.control
+save v(vdd) v(clk) v(ramp)
+tran 1n 15u
+
+* mean over 14 cycles once the reference has settled
+meas tran rail avg v(vdd) from=4u to=15u
+let level = rail/2
+meas tran first_edge when v(clk)=$&level rise=1 td=4u
+meas tran last_edge when v(clk)=$&level rise=15 td=4u
+let frequency_mhz = 14/(last_edge - first_edge)/1e6
+
+* the eighth pulse of the window
+meas tran pulse_start when v(clk)=$&level rise=8 td=4u
+meas tran pulse_end when v(clk)=$&level fall=1 from=$&pulse_start
+let pulse_ns = (pulse_end - pulse_start)*1e9
+
+meas tran ramp_peak_v max v(ramp) from=$&first_edge to=$&last_edge
+print frequency_mhz pulse_ns
+.endc
+
+.end

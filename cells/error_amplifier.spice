@@ -1,0 +1,91 @@
+* ---------------------------------------------------------------------------
+* error_amplifier.spice  OTA with type-II compensation
+* ---------------------------------------------------------------------------
+
+.subckt error_amplifier vdd vss ibias vref fb en vc
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+
+* 2:1 PMOS, 0.25 uA into the NMOS diode
+xmp_bias1  ibias  ibias  vdd   vdd  sg13_hv_pmos w=4u   l=2u  ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+xmp_bias2  ibias  ibias  vdd   vdd  sg13_hv_pmos w=4u   l=2u  ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+xmp_bias3  nbias  ibias  vdd   vdd  sg13_hv_pmos w=4u   l=2u  ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+
+* 1:7 NMOS, 1.75 uA tail with 0.15 V saturation at slow and cold
+xmn_bias   nbias  nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tail1  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tail2  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tail3  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tail4  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tail5  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tail6  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tail7  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+
+* ---------------------------------------------------------------------------
+* Input pair and mirror
+* ---------------------------------------------------------------------------
+
+* FB drives the diode side, so VC rises when FB rises above VREF.
+* pair: 300 um2 each for matching, W/L 33 for weak inversion (gm 24 uS)
+xmn_fb     mirror fb     tail  vss  sg13_hv_nmos w=100u l=3u  ng=10 as=22p   ad=19p   ps=124.4u pd=103.8u
+xmn_ref    vc     vref   tail  vss  sg13_hv_nmos w=100u l=3u  ng=10 as=22p   ad=19p   ps=124.4u pd=103.8u
+
+* mirror: gm 0.31 of the pair's, saturated up to VC = 1.53 V at fast_hot
+xmp_diode  mirror mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=1  as=4.08p ad=4.08p ps=24.68u  pd=24.68u
+xmp_out    vc     mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=1  as=4.08p ad=4.08p ps=24.68u  pd=24.68u
+
+* ---------------------------------------------------------------------------
+* Compensation
+* ---------------------------------------------------------------------------
+
+* R1 490 kohm in rppd, gm R1 = 11 tracking the reference resistor
+xr1_1      vc     r1_1   vss  rppd w=0.5u l=238u
+xr1_2      r1_1   r1_2   vss  rppd w=0.5u l=238u
+xr1_3      r1_2   r1_3   vss  rppd w=0.5u l=238u
+xr1_4      r1_3   zero   vss  rppd w=0.5u l=238u
+
+* C1 110 pF for the 3 kHz zero, fifteen plates of the largest PCell size
+xc1_1      zero   vss    cap_cmim w=70u l=70u
+xc1_2      zero   vss    cap_cmim w=70u l=70u
+xc1_3      zero   vss    cap_cmim w=70u l=70u
+xc1_4      zero   vss    cap_cmim w=70u l=70u
+xc1_5      zero   vss    cap_cmim w=70u l=70u
+xc1_6      zero   vss    cap_cmim w=70u l=70u
+xc1_7      zero   vss    cap_cmim w=70u l=70u
+xc1_8      zero   vss    cap_cmim w=70u l=70u
+xc1_9      zero   vss    cap_cmim w=70u l=70u
+xc1_10     zero   vss    cap_cmim w=70u l=70u
+xc1_11     zero   vss    cap_cmim w=70u l=70u
+xc1_12     zero   vss    cap_cmim w=70u l=70u
+xc1_13     zero   vss    cap_cmim w=70u l=70u
+xc1_14     zero   vss    cap_cmim w=70u l=70u
+xc1_15     zero   vss    cap_cmim w=70u l=70u
+
+* C2 2.2 pF for the 150 kHz pole, with the comparator input beside it
+xc2        vc     vss    cap_cmim w=38.5u l=38.5u
+
+* ---------------------------------------------------------------------------
+* Enable
+* ---------------------------------------------------------------------------
+
+* While EN is low, VC is pulled to vdd and R1 is shorted so that C1 charges
+* to vdd as well. Otherwise C1 is left near 0.6 V and the release overshoots.
+* 1u/0.4u holds VC within 11 mV of vdd against the full tail current.
+xmp_pullup vc     en     vdd   vdd  sg13_hv_pmos w=1u   l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u   pd=2.68u
+xmp_short  zero   en     vc    vdd  sg13_hv_pmos w=1u   l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u   pd=2.68u
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+
+cw_nbias   nbias  vss 5f
+cw_tail    tail   vss 10f
+cw_mirror  mirror vss 8f
+cw_r1_1    r1_1   vss 3f
+cw_r1_2    r1_2   vss 3f
+cw_r1_3    r1_3   vss 3f
+cw_zero    zero   vss 20f
+
+.ends error_amplifier

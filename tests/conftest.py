@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# conftest.py  import path of the measurement code
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))

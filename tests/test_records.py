@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# test_records.py  wrdata records, good and garbled
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+import records
+
+CASES = Path(__file__).resolve().parent / "cases"
+NAMES = ["v(vout)", "v(xdut.clk)"]
+
+
+def test_reads_named_columns():
+    data = records.read_record(CASES / "short_record.data", NAMES)
+    assert list(data["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(data["v(xdut.clk)"]) == [0.0, 1.8, 0.0]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_column.data", "no column v\\(xdut.clk\\)"),
+    ("garbled_number.data", "not a number"),
+    ("short_line.data", "fields where the header has"),
+    ("backwards.data", "time runs backwards"),
+    ("no_header.data", "header"),
+    ("empty.data", "empty"),
+    ("not_there.data", "no such record"),
+])
+def test_bad_records_fail_with_a_reason(case, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.read_record(CASES / case, NAMES)
