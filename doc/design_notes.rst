@@ -59,3 +59,72 @@ kept. Figures are from the schematic at the corner named.
    * - oscillator bench
      - The operating point of the whole bench failed at slow_cold.
      - The bench ramps the rail from 0 V in 1 us and measures 14 cycles from 4 us.
+   * - loop and loadstep benches
+     - With the largest step at 20 ns or 2 ns and the kit's default tolerances, ngspice stopped
+       with 'timestep too small' at an oscillator reset while the switch was on. It named the
+       reference's gate line or the rectifier as the trouble node. The same reset passes with
+       a 1 ns step, and it fails in a deck of the reference, oscillator, PWM comparator and driver
+       alone, so the power stage is not the cause.
+     - The closed-loop benches take a 5 ns largest step, and the configuration sets
+       abstol=1e-10 and chgtol=1e-15 beside reltol=1e-4 and Gear integration. A lower gmin made
+       the rectifier fail instead, and reltol=1e-3 failed near 40 us.
+
+2 Departures from the plan
+--------------------------
+
+The first cut departs from the plan's budgets in the places below. None of them costs a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Departure
+   * - Level shift V_S
+     - V_S is 0.99 V at slow_cold, 0.97 V at tt and 0.95 V at fast_hot, where the plan expected
+       1.12 V and 0.85 V. The PTAT rise of I_S R_S cancels most of the fall of the follower's Vgs,
+       so the zero-duty level moves with V_H instead (1.46, 1.57 and 1.70 V). VC stays inside the
+       amplifier's window at every corner of the loop bench (1.10 to 1.52 V). The follower's body
+       is on vss, so the modulator gain is about 0.73/V_H at tt.
+   * - error_amplifier current
+     - 1.98 uA of its own against 1.7 uA, from a 0.25 uA bias branch beside the 1.75 uA tail. The
+       whole controller draws 10.7 uA at tt against the 16 uA row.
+   * - bias_reference current
+     - 0.52 uA of its own, not 1.1 uA. The core runs 0.24 uA a branch with outputs of twice the
+       unit. Its temperature ratios are 0.81 at -40 C and 1.23 at 105 C.
+   * - Amplifier window at fast_hot
+     - The gain stays above 46 dB up to 1.53 V at fast_hot, 0.07 V above VC at a duty of 0.2 where
+       the plan asked for 0.1 V. The loop bench puts VC at 1.52 V there at 0.65 V input.
+   * - Start-up fault
+     - With the start-up device's gate tied to its source the startup row fails at tt and
+       slow_cold, but at fast_hot the core starts from leakage in 10.6 us and the row still
+       passes. The planted fault is not built yet.
+
+3 Run time of the closed-loop benches
+-------------------------------------
+
+The loop and load-step decks simulate 225 us and 200 us of the whole controller with the bench
+power stage. About 500 time points are taken in each switching cycle, most of them at the clock,
+gate and switch-node edges, and each point evaluates 112 PSP transistors. The CPU time below was
+measured with /usr/bin/time on one thread. The wall times are those of signoff runs with four to
+eight benches sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - CPU time
+     - Wall time under load
+   * - loop, tt, 0.5 V
+     - 643 s
+     - about 12 min
+   * - loop, slow_cold and fast_hot, 0.35 and 0.65 V
+     - not measured
+     - 12.0 to 15.6 min
+
+The longest run exceeds the 10 minutes that the plan allowed on one thread. The time is spent
+in the transistor models at the switching edges, and a larger time step fails to converge at the
+oscillator reset (section 1). Merging parallel unit devices into multi-finger devices and a
+looser truncation tolerance (trtol=15 cut the power stage's time points by a quarter) are the
+next steps, and both need a full rerun of the corners before they are taken.

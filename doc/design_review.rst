@@ -35,8 +35,8 @@ names the bench, row or unit test that covers it, and says so where nothing cove
        amplifier floor of 0.80 V.
      - high
      - V_H near 0.6 V at 27 C and V_S = Vgs + I_S R_S, so the zero-duty level stays near 1.6 V.
-     - Row output_every_corner at fast_hot, 0.35 V. The loop bench prints vc_window_v and idle_ns.
-       The crossing runs outside CI are listed in the design notes.
+     - Row output_every_corner at fast_hot, 0.35 V, where the loop bench prints VC at 1.10 V and
+       an idle time of 65 ns. The crossing runs of the loop have not been made yet.
    * - R3
      - 0.35 V with the 180 uA sink needs continuous conduction and has no operating point.
      - high
@@ -53,7 +53,8 @@ names the bench, row or unit test that covers it, and says so where nothing cove
      - The oscillator comparator lost its common mode at 105 C on a 1.6 V rail with V_H of 1.01 V.
      - medium
      - V_H near 0.6 V with a PMOS input pair.
-     - Row frequency at fast_hot, 1.6 V. The ss 1.6 V 105 C run outside CI is in the design notes.
+     - Row frequency at fast_hot, 1.6 V (2.33 MHz). The oscillator bench at ss, 1.6 V, 105 C,
+       run once outside CI, gave 1.59 MHz.
    * - R6
      - Crossover spread 4 to 5 times with R1 in rhigh, about 43 degrees at the ends.
      - medium
@@ -71,7 +72,8 @@ names the bench, row or unit test that covers it, and says so where nothing cove
        uncertain by 13%.
      - medium
      - Random budget 7 mV at 3 sigma and systematic 1.5 mV. The offset bench prints both.
-     - Row offset_3sigma. The 200-sample run outside CI has not been made yet.
+     - Row offset_3sigma. One 300-sample run outside CI gave a mean of 0.79 mV and 4.4 mV at
+       3 sigma about it.
    * - R9
      - A gm of 25 uS needs a 1.7 uA tail, more than the amplifier had.
      - low
@@ -81,7 +83,8 @@ names the bench, row or unit test that covers it, and says so where nothing cove
      - The idle time was stated as 180 ns, but it is 106 ns at fast_hot, 0.35 V.
      - low
      - The corrected duty table, every case discontinuous.
-     - The loop bench prints idle_ns.
+     - The loop bench prints idle_ns, 65 ns at fast_hot, 0.35 V, so the case stays discontinuous
+       with less idle time than the corrected table gives.
 
 2 Second review
 ---------------

@@ -25,7 +25,38 @@ capacitor and load are bench models in `benches/power_stage.spice`.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives the worst figure of each row of the specification over its corners and inputs.
+Every figure comes from the schematic (transistors with estimated wire loads, no extracted layout).
+They were made by `signoff sim signoff/lubro.toml BENCH` over each row's corners in this revision,
+and `make test` (`signoff run signoff/lubro.toml`) runs the same benches and judges them again.
+
+| row | limit | worst figure | at | bench | status |
+|---|---|---|---|---|---|
+| output_every_corner | within 4% | -0.83% | fast_hot, 0.35 V | loop | met (schematic) |
+| output_typical | within 2% | -0.71% | tt, 0.35 V | loop | met |
+| offset_3sigma | at most 10 mV | 5.52 mV | tt, 30 samples | offset | met |
+| frequency | 1.5 to 2.5 MHz | 1.61 to 2.33 MHz | slow_cold 1.6 V, fast_hot 1.6 V | oscillator | met (schematic) |
+| startup | at most 20 us | 6.04 us | slow_cold | startup | met |
+| quiescent_current | at most 16 uA | 10.66 uA | tt | quiescent | met |
+| load_step_droop | under 3% | 0.75% | fast_hot | loadstep | met |
+| load_step_recovery | at most 50 us | 0 us (never left 2%) | every corner | loadstep | met |
+| load_step_ripple | under 1% | 0.71% | slow_cold | loadstep | met |
+| loop_phase_margin | at least 45 deg | 71.2 deg (estimate) | slow_cold, 0.65 V | loop | met |
+| load_step_phase_margin | at least 45 deg | 71.9 deg (estimate) | slow_cold | loadstep | met |
+| model_agreement | within 1% | no figure | | model | open: the model is not built |
+| efficiency (stretch) | at least 60% | 57.9% | tt, 0.5 V | loop | missed |
+
+The phase margins are estimates from the cycle-mean output after a load step on the transistor
+loop, taken from the damping of a fitted sinusoid by the second-order relation. A response with no
+ringing reads 76.3 degrees. The output and frequency rows ask for the extracted core, which is not
+drawn yet, so they stand on the schematic alone.
+
+The project's own rows hold the cases of the design review.
+
+| row | limit | worst figure | at | bench |
+|---|---|---|---|---|
+| release_overshoot | at most 2% above 1.8 V | -0.02% | tt, 0.65 V | loop |
+| driver_max_duty | 0.75 to 0.92 | 0.80 to 0.87 | slow_cold, fast_hot | driver |
 
 ## 3 Use
 
