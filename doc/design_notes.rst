@@ -105,26 +105,52 @@ The first cut departs from the plan's budgets in the places below. None of them 
 
 The loop and load-step decks simulate 225 us and 200 us of the whole controller with the bench
 power stage. About 500 time points are taken in each switching cycle, most of them at the clock,
-gate and switch-node edges, and each point evaluates 112 PSP transistors. The CPU time below was
-measured with /usr/bin/time on one thread. The wall times are those of signoff runs with four to
-eight benches sharing the machine.
+gate and switch-node edges, and each point evaluates 112 PSP transistors. The CPU time of every
+long run was read from the process table every 5 s during one whole run of .ci/run on a clean
+clone, with eight runs sharing the 8 cores. The whole of .ci/run took 24.7 minutes of wall time.
+The loop deck at tt and 0.5 V took 643 s when it was timed alone with /usr/bin/time and five
+other runs on the machine.
+
+The table lists the CPU time of each long run, one thread each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
-   * - Run
-     - CPU time
-     - Wall time under load
-   * - loop, tt, 0.5 V
-     - 643 s
-     - about 12 min
-   * - loop, slow_cold and fast_hot, 0.35 and 0.65 V
-     - not measured
-     - 12.0 to 15.6 min
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - loop, 0.35 V
+     - 723 s
+     - 758 s
+     - 773 s
+   * - loop, 0.5 V
+     - 701 s
+     - not run in CI
+     - not run in CI
+   * - loop, 0.65 V
+     - 737 s
+     - 984 s
+     - 787 s
+   * - loadstep, 0.5 V
+     - 625 s
+     - 778 s
+     - 664 s
 
-The longest run exceeds the 10 minutes that the plan allowed on one thread. The time is spent
-in the transistor models at the switching edges, and a larger time step fails to converge at the
-oscillator reset (section 1). Merging parallel unit devices into multi-finger devices and a
-looser truncation tolerance (trtol=15 cut the power stage's time points by a quarter) are the
-next steps, and both need a full rerun of the corners before they are taken.
+Every loop run exceeds the 10 minutes that the plan allowed on one thread, and the longest
+(slow_cold, 0.65 V) takes 16.4 minutes. The time is spent in the transistor models at the
+switching edges, and a larger time step fails to converge at the oscillator reset (section 1).
+Merging parallel unit devices into multi-finger devices and a looser truncation tolerance
+(trtol=15 cut the power stage's time points by a quarter when it was run alone) are the next
+steps. Both need a full rerun of the corners before they are taken.
+
+4 Operating point of the closed-loop benches
+--------------------------------------------
+
+ngspice finds no operating point at the start of the loop, load-step, quiescent and driver
+benches, whose reference can rest at zero current, and falls back to a transient one, which
+signoff notes. The loop and load-step benches start with the rail at 0 V and the pre-charge ramp
+starts the reference through its start-up leg. Every figure of these benches is taken after the
+reference runs: the closed-loop figures after the release at 25 us, the quiescent current from
+10 us and the driver figures from 5 us.

@@ -27,8 +27,8 @@ capacitor and load are bench models in `benches/power_stage.spice`.
 
 The table gives the worst figure of each row of the specification over its corners and inputs.
 Every figure comes from the schematic (transistors with estimated wire loads, no extracted layout).
-They were made by `signoff sim signoff/lubro.toml BENCH` over each row's corners in this revision,
-and `make test` (`signoff run signoff/lubro.toml`) runs the same benches and judges them again.
+They come from `make test` (`signoff run signoff/lubro.toml`), run by `.ci/run` on a clean clone of
+this revision, and agree with the `signoff sim` runs of each bench made while designing.
 
 | row | limit | worst figure | at | bench | status |
 |---|---|---|---|---|---|
