@@ -84,6 +84,8 @@ def loop_figures(run):
         raise cycles.WindowError("the harvester delivers no power in the window")
 
     step = run.step_time()
+    if step < stop:
+        raise cycles.WindowError(f"the load step at {step * 1e6:.1f} us comes before the window ends")
     settling = (run.time > run.release) & (run.time < step)
     figures = {
         "vout_error_pct": error_pct(mean),
@@ -95,8 +97,6 @@ def loop_figures(run):
         "window_start_us": 1e6 * start,
         "window_end_us": 1e6 * stop,
     }
-    if step < stop:
-        raise cycles.WindowError(f"the load step at {step * 1e6:.1f} us comes before the window ends")
     figures["phase_margin_deg"] = margin.phase_margin(*run.step_response(step))
     return figures
 
@@ -135,6 +135,8 @@ def loadstep_figures(run):
     if run.edges[-1] < closing - 2 * period:
         raise cycles.WindowError(f"the record ends {1e6 * (run.edges[-1] - recovered):.1f} us after recovery, short of 50 us")
     span = (run.starts >= recovered) & (run.ends <= closing)
+    if np.count_nonzero(span) < 2:
+        raise cycles.WindowError("fewer than two whole cycles lie in the 50 us after recovery")
     figures["ripple_pct"] = 100 * np.ptp(run.means[span]) / NOMINAL
     figures["phase_margin_deg"] = margin.phase_margin(*run.step_response(step))
     return figures

@@ -150,6 +150,14 @@ def test_bad_records_exit_non_zero(case, capsys):
     assert "error: loop:" in capsys.readouterr().err
 
 
+def test_a_load_step_inside_the_window_gives_no_figure(tmp_path, capsys):
+    record = Record(step=60e-6).ring()
+    record.current[:] = 1e-3
+    path = record.write(tmp_path / "loop.data")
+    assert post.main(["loop", "--record", str(path)]) == 1
+    assert "comes before the window ends" in capsys.readouterr().err
+
+
 def test_a_record_with_no_load_step_gives_no_margin(tmp_path):
     record = Record(step=400e-6)
     record.current[:] = 1e-3
