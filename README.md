@@ -1,6 +1,6 @@
 # LUBRO
 
-LUBRO is a voltage-mode PWM boost controller, drawn at transistor level on IHP SG13G2. It holds a
+LUBRO is a voltage-mode PWM boost controller, designed at transistor level on IHP SG13G2. It holds a
 1.8 V storage rail within 4% from a 0.35 to 0.65 V thermoelectric harvester through a
 discontinuous-conduction boost at 2 MHz, and the controller draws at most 16 uA. An error amplifier
 compares the divided rail with a 1.2 V reference and moves the level that a ramp is compared
