@@ -94,7 +94,7 @@ The first cut departs from the plan's budgets in the places below. None of them 
        unit. Its temperature ratios are 0.81 at -40 C and 1.23 at 105 C.
    * - Amplifier window at fast_hot
      - The gain stays above 46 dB up to 1.53 V at fast_hot, 0.07 V above VC at a duty of 0.2 where
-       the plan asked for 0.1 V. The loop bench puts VC at 1.52 V there at 0.65 V input.
+       the plan asked for 0.1 V. The loop bench puts VC at 1.52 V there at 0.65 V input, 0.01 V below the end of that window.
    * - Start-up fault
      - With the start-up device's gate tied to its source the startup row fails at tt and
        slow_cold, but at fast_hot the core starts from leakage in 10.6 us and the row still
@@ -108,8 +108,8 @@ power stage. About 500 time points are taken in each switching cycle, most of th
 gate and switch-node edges, and each point evaluates 112 PSP transistors. The CPU time of every
 long run was read from the process table every 5 s during one whole run of .ci/run on a clean
 clone, with eight runs sharing the 8 cores. The whole of .ci/run took 24.7 minutes of wall time.
-The loop deck at tt and 0.5 V took 643 s when it was timed alone with /usr/bin/time and five
-other runs on the machine.
+The loop deck at tt and 0.5 V took 643 s when it was run on its own under /usr/bin/time, while
+five other runs shared the machine.
 
 The table lists the CPU time of each long run, one thread each.
 
