@@ -6,13 +6,19 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lubro.toml
 
-.PHONY: loop test unit signoff bench setup clean
+.PHONY: loop test unit signoff layout bench setup clean
 
 # closed loop at typical, 0.5 V input
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vin=0.5
 
-test: unit signoff
+test: unit layout signoff
+
+# drawn core blocks into build/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	klayout -zz -r layout/draw.py -rd out=build/gds
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -40,31 +40,24 @@ xmp_out    vc     mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=1  as=4.08p ad=
 * Compensation
 * ---------------------------------------------------------------------------
 
-* R1 490 kohm in rppd, gm R1 = 11 tracking the reference resistor
+* R1 735 kohm in rppd, gm R1 = 17 tracking the reference resistor
 xr1_1      vc     r1_1   vss  rppd w=0.5u l=238u
 xr1_2      r1_1   r1_2   vss  rppd w=0.5u l=238u
 xr1_3      r1_2   r1_3   vss  rppd w=0.5u l=238u
-xr1_4      r1_3   zero   vss  rppd w=0.5u l=238u
+xr1_4      r1_3   r1_4   vss  rppd w=0.5u l=238u
+xr1_5      r1_4   r1_5   vss  rppd w=0.5u l=238u
+xr1_6      r1_5   zero   vss  rppd w=0.5u l=238u
 
-* C1 110 pF for the 3 kHz zero, fifteen plates of the largest PCell size
+* C1 37 pF puts the zero near 6 kHz, so the tail after a release or a
+* load step settles with a 27 us time constant. Five of the largest plates.
 xc1_1      zero   vss    cap_cmim w=70u l=70u
 xc1_2      zero   vss    cap_cmim w=70u l=70u
 xc1_3      zero   vss    cap_cmim w=70u l=70u
 xc1_4      zero   vss    cap_cmim w=70u l=70u
 xc1_5      zero   vss    cap_cmim w=70u l=70u
-xc1_6      zero   vss    cap_cmim w=70u l=70u
-xc1_7      zero   vss    cap_cmim w=70u l=70u
-xc1_8      zero   vss    cap_cmim w=70u l=70u
-xc1_9      zero   vss    cap_cmim w=70u l=70u
-xc1_10     zero   vss    cap_cmim w=70u l=70u
-xc1_11     zero   vss    cap_cmim w=70u l=70u
-xc1_12     zero   vss    cap_cmim w=70u l=70u
-xc1_13     zero   vss    cap_cmim w=70u l=70u
-xc1_14     zero   vss    cap_cmim w=70u l=70u
-xc1_15     zero   vss    cap_cmim w=70u l=70u
 
-* C2 2.2 pF for the 150 kHz pole, with the comparator input beside it
-xc2        vc     vss    cap_cmim w=38.5u l=38.5u
+* C2 1 pF for the 220 kHz pole, with the comparator input beside it
+xc2        vc     vss    cap_cmim w=25.8u l=25.8u
 
 * ---------------------------------------------------------------------------
 * Enable
@@ -86,6 +79,8 @@ cw_mirror  mirror vss 8f
 cw_r1_1    r1_1   vss 3f
 cw_r1_2    r1_2   vss 3f
 cw_r1_3    r1_3   vss 3f
+cw_r1_4    r1_4   vss 3f
+cw_r1_5    r1_5   vss 3f
 cw_zero    zero   vss 20f
 
 .ends error_amplifier

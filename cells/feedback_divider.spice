@@ -20,13 +20,4 @@ xr_high2   high1  fb     vss  rhigh w=1u l=203u
 xr_low4    low3   vss    vss  rhigh w=1u l=203u
 xr_dummy2  vss    vss    vss  rhigh w=1u l=203u
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-cw_high1   high1  vss 4f
-cw_low1    low1   vss 4f
-cw_low2    low2   vss 4f
-cw_low3    low3   vss 4f
-
 .ends feedback_divider

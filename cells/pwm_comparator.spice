@@ -18,17 +18,15 @@ xmn_nref   nbias  nbias  vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.
 * Level shift
 * ---------------------------------------------------------------------------
 
-* V_S = Vgs + I_S R_S, about 0.70 V plus 0.28 V at typical
+* V_S = Vgs + I_S R_S, about 0.70 V plus 0.18 V at typical, which keeps VC
+* 0.1 V below the top of the amplifier window at fast_hot, 0.65 V
 xmn_follow vdd    vc     source vss   sg13_hv_nmos w=10u  l=1u   as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
 xr_shift1  source rs1    vss          rppd w=0.5u l=275u
 xr_shift2  rs1    rs2    vss          rppd w=0.5u l=275u
 xr_shift3  rs2    rs3    vss          rppd w=0.5u l=275u
 xr_shift4  rs3    rs4    vss          rppd w=0.5u l=275u
-xr_shift5  rs4    rs5    vss          rppd w=0.5u l=275u
-xr_shift6  rs5    rs6    vss          rppd w=0.5u l=275u
-xr_shift7  rs6    rs7    vss          rppd w=0.5u l=275u
-xr_shift8  rs7    shift  vss          rppd w=0.5u l=275u
-* two NMOS units, I_S 0.25 uA through R_S 1.12 Mohm
+xr_shift5  rs4    shift  vss          rppd w=0.5u l=275u
+* two NMOS units, I_S 0.25 uA through R_S 0.70 Mohm
 xmn_sink1  shift  nbias  vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmn_sink2  shift  nbias  vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
@@ -68,9 +66,6 @@ cw_rs1     rs1    vss 1f
 cw_rs2     rs2    vss 1f
 cw_rs3     rs3    vss 1f
 cw_rs4     rs4    vss 1f
-cw_rs5     rs5    vss 1f
-cw_rs6     rs6    vss 1f
-cw_rs7     rs7    vss 1f
 cw_shift   shift  vss 3f
 cw_tail    tail   vss 3f
 cw_mirror  mirror vss 2f

@@ -21,6 +21,7 @@ HARVESTER_OHMS = 5.0
 LOAD_OHMS = 10e3
 BAND_PCT = 2.0
 RIPPLE_SPAN = 50e-6
+LATE_CYCLES = 20
 
 COLUMNS = {
     "vout": "v(vout)",
@@ -72,6 +73,16 @@ def error_pct(value):
     return 100 * (value / NOMINAL - 1)
 
 
+def late_error_pct(run, before):
+    """Error of the mean over the last 20 whole cycles that end by the given time."""
+    whole = run.ends <= before
+    if np.count_nonzero(whole) < LATE_CYCLES:
+        raise cycles.WindowError(f"fewer than {LATE_CYCLES} whole cycles end by {before * 1e6:.1f} us")
+    start = run.starts[whole][-LATE_CYCLES]
+    stop = run.ends[whole][-1]
+    return error_pct(cycles.mean(run.time, run.wave["vout"], start, stop))
+
+
 def loop_figures(run):
     start, stop = cycles.cycle_window(run.edges, run.release)
     mean = cycles.mean(run.time, run.wave["vout"], start, stop)
@@ -89,6 +100,7 @@ def loop_figures(run):
     settling = (run.time > run.release) & (run.time < step)
     figures = {
         "vout_error_pct": error_pct(mean),
+        "late_error_pct": late_error_pct(run, step),
         "release_peak_pct": error_pct(run.wave["vout"][settling].max()),
         "efficiency_pct": 100 * load_power / source_power,
         "ripple_pct": 100 * np.ptp(run.wave["vout"][inside]) / NOMINAL,
@@ -128,7 +140,8 @@ def loadstep_figures(run):
         raise cycles.WindowError("the last cycle mean of the record still lies outside 2%")
     stray = np.nonzero(later & outside)[0]
     recovered = run.ends[stray[-1]] if len(stray) else step
-    figures = {"droop_pct": droop, "recovery_us": 1e6 * (recovered - step), "settled_v": settled}
+    figures = {"droop_pct": droop, "recovery_us": 1e6 * (recovered - step), "settled_v": settled,
+               "late_error_pct": late_error_pct(run, run.time[-1])}
 
     closing = recovered + RIPPLE_SPAN
     period = float(np.median(np.diff(run.edges)))

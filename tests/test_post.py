@@ -43,6 +43,17 @@ def test_output_error_is_taken_over_cycles_150_to_200(tmp_path):
     assert result["window_start_us"] == pytest.approx(start * 1e6, abs=1e-3)
 
 
+def test_late_mean_is_the_last_20_cycles_before_the_step(tmp_path):
+    record = Record()
+    before = record.edges[record.edges < record.step]
+    late = (record.time >= before[-21]) & (record.time < before[-1])
+    record.vout[:] = 1.76
+    record.vout[late] = 1.791
+    record.current[:] = 1e-3
+    result = figures(record, tmp_path, ring=False)
+    assert result["late_error_pct"] == pytest.approx(-0.5, abs=0.01)
+
+
 def test_efficiency_of_a_known_draw(tmp_path):
     record = Record()
     record.current[:] = 1.8**2 / 10e3 / 0.5 / 0.6
@@ -120,6 +131,13 @@ def test_load_step_figures(tmp_path):
     assert result["droop_pct"] == pytest.approx(3.0, abs=0.01)
     assert 10.0 <= result["recovery_us"] <= 10.6
     assert result["ripple_pct"] == pytest.approx(0.4 / 1.8, abs=0.01)
+
+
+def test_late_mean_of_the_load_step_is_the_end_of_the_record(tmp_path):
+    record = step_record()
+    whole = record.edges[record.edges <= record.time[-1]]
+    record.vout[record.time >= whole[-21]] = 1.818
+    assert figures(record, tmp_path, "loadstep")["late_error_pct"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_droop_is_below_the_settled_mean_not_above(tmp_path):
