@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lubro.toml
 
-.PHONY: loop test unit signoff layout bench setup clean
+.PHONY: loop test unit signoff layout pictures crossings bench setup clean
 
 # closed loop at typical, 0.5 V input
 loop: setup
@@ -20,11 +20,22 @@ export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/draw.py -rd out=build/gds
 
+# pictures of the drawn blocks for the documents
+pictures: layout
+	klayout -zz -r doc/layouts.py -rd gds=build/gds -rd out=doc/figures
+
+# crossing corners on the schematic, outside CI (about 40 minutes on 8 cores)
+crossings: setup
+	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 --schematic --out build/signoff/crossings_loop
+	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs --schematic --out build/signoff/crossings_blocks
+
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the whole controller first
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=oscillator CORNER=slow_cold
 BENCH  ?= loop

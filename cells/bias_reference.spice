@@ -68,20 +68,4 @@ xmn_ea2    ibias_ea  ngate vss  vss   sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps
 xmn_drv1   ibias_drv ngate vss  vss   sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmn_drv2   ibias_drv ngate vss  vss   sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-cw_ngate   ngate  vss 10f
-cw_pgate   pgate  vss 5f
-cw_ptat    ptat   vss 3f
-cw_ptat1   ptat1  vss 1f
-cw_ptat2   ptat2  vss 1f
-cw_pull1   pull1  vss 1f
-cw_pull2   pull2  vss 1f
-cw_pull3   pull3  vss 1f
-cw_pull4   pull4  vss 1f
-cw_pull5   pull5  vss 1f
-cw_kick    kick   vss 2f
-
 .ends bias_reference

@@ -69,18 +69,4 @@ xc2        vc     vss    cap_cmim w=25.8u l=25.8u
 xmp_pullup vc     en     vdd   vdd  sg13_hv_pmos w=1u   l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u   pd=2.68u
 xmp_short  zero   en     vc    vdd  sg13_hv_pmos w=1u   l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u   pd=2.68u
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-cw_nbias   nbias  vss 5f
-cw_tail    tail   vss 10f
-cw_mirror  mirror vss 8f
-cw_r1_1    r1_1   vss 3f
-cw_r1_2    r1_2   vss 3f
-cw_r1_3    r1_3   vss 3f
-cw_r1_4    r1_4   vss 3f
-cw_r1_5    r1_5   vss 3f
-cw_zero    zero   vss 20f
-
 .ends error_amplifier

@@ -18,7 +18,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
@@ -177,10 +177,550 @@ def feedback_divider(block):
 
 
 # ---------------------------------------------------------------------------
+# error_amplifier
+# ---------------------------------------------------------------------------
+
+# intermediate metals of a via stack get a patch, so that no pad is under the least area
+PATCH = 0.6
+
+
+def stack(block, x, y, bottom, top):
+    """A via stack from bottom to top metal, with patches on the metals between."""
+    order = ["GatPoly"] + METALS
+    low, high = order.index(bottom), order.index(top)
+    for layer in order[low + 1:high]:
+        if layer != "TopMetal1":
+            block.box(layer, x - PATCH / 2, y - PATCH / 2, x + PATCH / 2, y + PATCH / 2)
+    block.via(x, y, bottom, top)
+
+
+class Mos:
+    """A kit MOSFET with its Metal1 strips, gate poly and diffusion in block coordinates."""
+
+    def __init__(self, block, kind, x, y, w, l, ng=1):
+        self.block = block
+        self.placed = block.device(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        self.strips = self.placed.pins()
+        self.gates = self.placed.gates()
+        self.bottom = y
+        self.top = y + w / ng
+        self.x = x
+
+    def strip_to(self, index, y, via=True):
+        """Extend one Metal1 strip from the diffusion to y, with a via onto Metal2 there."""
+        strip = self.strips[index]
+        if y > self.top:
+            self.block.box("Metal1", strip.left, self.top - 0.1, strip.right, y + 0.105)
+        else:
+            self.block.box("Metal1", strip.left, y - 0.105, strip.right, self.bottom + 0.1)
+        if via:
+            self.block.via(strip.center().x, y)
+        return strip.center().x
+
+    def gate_bar(self, below=True):
+        """Poly across all fingers beyond the diffusion, with one contact; returns its centre."""
+        left, right = self.gates[0].left, self.gates[-1].right
+        if below:
+            edge = min(g.bottom for g in self.gates)
+            self.block.box("GatPoly", left, edge - 0.5, right, edge)
+            y = edge - 0.25
+        else:
+            edge = max(g.top for g in self.gates)
+            self.block.box("GatPoly", left, edge, right, edge + 0.5)
+            y = edge + 0.25
+        x = self.gates[0].center().x
+        self.block.via(x, y, "GatPoly", "Metal1")
+        return x, y
+
+    def gate_to(self, y, below=True):
+        """Gate contact and a Metal1 stub to a Metal2 track at y."""
+        x, yc = self.gate_bar(below)
+        self.block.vwire("Metal1", x, min(y, yc), max(y, yc), 0.26)
+        self.block.via(x, y)
+        return x
+
+
+def error_amplifier(block):
+    b = block
+
+    # columns of Metal3 that join the Metal2 tracks, left and right of the devices
+    col = {"vss": -6.5, "en": -5.5, "ibias": -4.5, "vref": -3.5, "fb": -2.5,
+           "tail": 60.0, "mirror": 61.0, "nbias": 62.0, "vc": 63.0, "zero": 64.0}
+    spans = {name: [] for name in col}
+
+    def track(name, y, x0):
+        """A Metal2 track at y over the points x0 (one or a list) to the net's column, with a via onto it."""
+        xs = (list(x0) if isinstance(x0, (list, tuple)) else [x0]) + [col[name]]
+        b.hwire("Metal2", y, min(xs), max(xs))
+        b.via(col[name], y, "Metal2", "Metal3")
+        spans[name].append(y)
+
+    # ---------------------------------------------------------------------
+    # 1:7 NMOS tail mirror, one row with the diode in the middle
+    # ---------------------------------------------------------------------
+    t_nbias, t_tail, t_vss = -1.5, 3.0, -3.0
+    order = ["t1", "t2", "t3", "t4", "bias", "t5", "t6", "t7"]
+    xs = []
+    for i, name in enumerate(order):
+        m = Mos(b, "nmosHV", i * 6.0, 0.0, 2, 4)
+        xs.append(m.gate_to(t_nbias))
+        ptap_y = 4.39
+        m.strip_to(0, ptap_y, via=False)
+        if name == "bias":
+            xs.append(m.strip_to(1, t_nbias))
+        else:
+            xs.append(m.strip_to(1, t_tail))
+    tail_drains = [x for i, x in enumerate(xs) if i % 2 == 1 and order[i // 2] != "bias"]
+    track("tail", t_tail, tail_drains)
+    track("nbias", t_nbias, [x for i, x in enumerate(xs) if i % 2 == 0] + [xs[2 * order.index("bias") + 1]])
+    b.box("ThickGateOx", -0.27, -0.52, 7 * 6.0 + 4.95, 2.52)
+    b.device("ptap1", -7.0, 4.0, w=f"{7 * 6.0 + 4.68 + 7.0}u", l="0.78u")
+
+    # ---------------------------------------------------------------------
+    # Input pair, cross-quad: rows D A B D and D B A D, A = xmn_fb, B = xmn_ref
+    # ---------------------------------------------------------------------
+    r1, r2 = 9.0, 40.0
+    g1_fb, g1_ref = 7.5, 6.5
+    t1, ma, v, mb, t2 = 35.0, 36.0, 37.0, 38.0, 39.0
+    g2_fb, g2_ref = 66.5, 67.5
+    ptap2_y = 69.0
+    cols_x = [0.0, 5.18, 13.74, 22.30]
+    rows = [(r1, ["d", "A", "B", "d"], True), (r2, ["d", "B", "A", "d"], False)]
+    starts = {"fb": [], "vref": [], "t1": [], "t2": [], "ma": [], "mb": [], "v": []}
+    for ry, names, bottom_row in rows:
+        for x, name in zip(cols_x, names):
+            if name == "d":
+                m = Mos(b, "nmosHV", x, ry, 25, 3, 1)
+                gx, gy = m.gate_bar(below=bottom_row)
+                ytap = 4.39 if bottom_row else ptap2_y + 0.39
+                for k in (0, 1):
+                    strip = m.strips[k]
+                    if bottom_row:
+                        b.box("Metal1", strip.left, ytap, strip.right, ry + 0.1)
+                    else:
+                        b.box("Metal1", strip.left, ry + 25 - 0.1, strip.right, ytap)
+                b.box("Metal1", m.strips[0].left, gy - 0.08, m.strips[1].right, gy + 0.08)
+                continue
+            m = Mos(b, "nmosHV", x, ry, 50, 3, 2)
+            net = "fb" if name == "A" else "vref"
+            if bottom_row:
+                gy = g1_fb if net == "fb" else g1_ref
+                m.gate_to(gy, below=True)
+                starts[net].append((gy, m.gates[0].center().x))
+                sy = t1
+                dy = ma if name == "A" else v
+            else:
+                gy = g2_fb if net == "fb" else g2_ref
+                m.gate_to(gy, below=False)
+                starts[net].append((gy, m.gates[0].center().x))
+                sy = t2
+                dy = mb if name == "A" else v
+            starts["t1" if bottom_row else "t2"] += [m.strip_to(0, sy), m.strip_to(2, sy)]
+            key = {ma: "ma", mb: "mb", v: "v"}[dy]
+            starts[key].append(m.strip_to(1, dy))
+    for net in ("fb", "vref"):
+        for gy, gx in starts[net]:
+            track(net, gy, gx)
+    track("tail", t1, starts["t1"])
+    track("tail", t2, starts["t2"])
+    track("mirror", ma, starts["ma"])
+    track("mirror", mb, starts["mb"])
+    track("vc", v, starts["v"])
+    b.box("ThickGateOx", -0.27, r1 - 0.52, 22.30 + 3.68 + 0.27, r2 + 25.52)
+    b.device("ptap1", -7.0, ptap2_y, w=f"{7.0 + 26.0}u", l="0.78u")
+
+    # ---------------------------------------------------------------------
+    # PMOS: 2:1 bias b1 b3 b2, mirror D O O D, enable switches
+    # ---------------------------------------------------------------------
+    p0 = 76.0
+    g_m, g_i, g_en = 72.0, 73.0, 74.0
+    d_ibias, d_nbias, d_mirror, d_vc, d_zero = 83.0, 84.0, 85.0, 86.0, 87.0
+    ntap_y = 89.0
+    vdd_y = ntap_y + 0.5
+    pm = [("b1", 0.0, 4, 2, g_i, d_ibias), ("b3", 4.0, 4, 2, g_i, d_nbias),
+          ("b2", 8.0, 4, 2, g_i, d_ibias),
+          ("dio1", 12.0, 6, 8, g_m, d_mirror), ("out1", 22.0, 6, 8, g_m, d_vc),
+          ("out2", 32.0, 6, 8, g_m, d_vc), ("dio2", 42.0, 6, 8, g_m, d_mirror),
+          ("pullup", 52.0, 1, 0.4, g_en, d_vc), ("short", 55.0, 1, 0.4, g_en, d_zero)]
+    first = {}
+    for name, x, w, l, gy, dy in pm:
+        m = Mos(b, "pmosHV", x, p0, w, l)
+        first.setdefault(gy, []).append(m.gate_to(gy, below=True))
+        if name == "short":
+            # source on vc, drain on zero
+            first.setdefault(d_vc, []).append(m.strip_to(0, d_vc))
+        else:
+            m.strip_to(0, vdd_y, via=False)
+        first.setdefault(dy, []).append(m.strip_to(1, dy))
+    track("ibias", g_i, first[g_i])
+    track("mirror", g_m, first[g_m])
+    track("en", g_en, first[g_en])
+    track("ibias", d_ibias, first[d_ibias])
+    track("nbias", d_nbias, first[d_nbias])
+    track("mirror", d_mirror, first[d_mirror])
+    track("vc", d_vc, first[d_vc])
+    track("zero", d_zero, first[d_zero])
+    b.box("ThickGateOx", -0.62, p0 - 0.62, 55.0 + 1.70, p0 + 6.62)
+    b.box("NWell", -1.5, 71.0, 58.0, 91.0)
+    b.device("ntap1", -1.0, ntap_y, w="59u", l="1u")
+
+    # ---------------------------------------------------------------------
+    # C1 five 70 um plates (3 + 2), C2 in the sixth place; R1 above them
+    # ---------------------------------------------------------------------
+    x0, y0, pitch = 76.0, 0.0, 72.0
+    places = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1)]
+    for i, j in places:
+        b.device("cmim", x0 + i * pitch, y0 + j * pitch, w="70u", l="70u")
+    c2x, c2y = x0 + 2 * pitch, y0 + pitch
+    b.device("cmim", c2x, c2y, w="25.8u", l="25.8u")
+    # bottom plates joined on Metal5 by bridges narrower than the slit width
+    m5 = (x0 - 3.0, y0 - 4.0, x0 + 2 * pitch + 71.0, y0 + pitch + 71.0)
+    for i, j in [(0, 0), (1, 0), (0, 1)]:
+        px, py = x0 + i * pitch, y0 + j * pitch
+        b.box("Metal5", px + 69.0, py + 30.0, px + pitch + 1.0, py + 40.0)
+    for i in (0, 1):
+        px = x0 + i * pitch
+        b.box("Metal5", px + 30.0, y0 + 69.0, px + 40.0, y0 + pitch + 1.0)
+    b.box("Metal5", c2x + 8.0, y0 + 69.0, c2x + 18.0, c2y + 1.0)
+    b.box("Metal5", x0 - 3.0, y0 - 4.0, x0 + 1.0, y0 + 10.0)
+    # top plates joined on TopMetal1
+    for i, j in [(0, 0), (1, 0), (0, 1)]:
+        px, py = x0 + i * pitch, y0 + j * pitch
+        b.box("TopMetal1", px + 69.0, py + 30.0, px + pitch + 1.0, py + 40.0)
+    for i in (0, 1):
+        px = x0 + i * pitch
+        b.box("TopMetal1", px + 30.0, y0 + 69.0, px + 40.0, y0 + pitch + 1.0)
+    # vss onto the bottom plates
+    stack(b, x0 - 2.0, t_vss, "Metal2", "Metal5")
+    b.hwire("Metal2", t_vss, col["vss"], x0 - 2.0)
+    b.via(col["vss"], t_vss, "Metal2", "Metal3")
+    spans["vss"].append(t_vss)
+    # zero from the first top plate of the upper row
+    zy = y0 + pitch + 32.5
+    b.box("TopMetal1", x0 - 8.0, zy - 2.5, x0 + 1.0, zy + 2.5)
+    stack(b, x0 - 7.0, zy, "Metal2", "TopMetal1")
+    track("zero", zy, x0 - 7.0)
+    # vc from C2 upwards
+    cy = m5[3] + 3.0
+    cx = c2x + 12.9
+    b.box("TopMetal1", cx - 2.5, c2y + 25.0, cx + 2.5, cy + 1.0)
+    stack(b, cx, cy, "Metal2", "TopMetal1")
+    track("vc", cy, cx)
+
+    # R1: six rppd strips side by side, joined in series by Metal1 links
+    ry0 = cy + 4.0
+    strips = []
+    for k in range(6):
+        r = b.device("rppd", x0 + 239.0, ry0 + 2.0 * k, rotation=90, w="0.5u", l="238u", b="0")
+        pins = sorted(r.pins(), key=lambda box: box.left)
+        strips.append((pins[0], pins[-1]))
+    for k in range(5):
+        side = 1 if k % 2 == 0 else 0
+        lo, hi = strips[k][side], strips[k + 1][side]
+        b.box("Metal1", lo.left, lo.bottom, lo.right, hi.top)
+    end_vc, end_zero = strips[0][0], strips[5][0]
+    b.via(end_vc.center().x, end_vc.center().y)
+    b.vwire("Metal2", end_vc.center().x, cy, end_vc.center().y)
+    b.via(end_zero.center().x, end_zero.center().y)
+    track("zero", end_zero.center().y, end_zero.center().x)
+
+    # ---------------------------------------------------------------------
+    # substrate ties joined, columns and ports
+    # ---------------------------------------------------------------------
+    stack(b, col["vss"], 4.39, "Metal1", "Metal3")
+    spans["vss"].append(4.39)
+    stack(b, col["vss"], ptap2_y + 0.39, "Metal1", "Metal3")
+    spans["vss"].append(ptap2_y + 0.39)
+    spans["en"].append(80.0)
+    spans["vc"].append(100.0)
+    for name, ys in spans.items():
+        if len(ys) > 1:
+            b.vwire("Metal3", col[name], min(ys), max(ys))
+        elif ys:
+            b.vwire("Metal3", col[name], ys[0] - 1.0, ys[0] + 1.0)
+
+    def label(name, x, y):
+        b.port(name, "Metal3", x - 0.15, y - 0.5, x + 0.15, y + 0.5)
+
+    label("vss", col["vss"], 30.0)
+    label("fb", col["fb"], 30.0)
+    label("vref", col["vref"], 30.0)
+    label("ibias", col["ibias"], 78.0)
+    label("en", col["en"], 78.0)
+    label("vc", col["vc"], 100.0)
+    b.port("vdd", "Metal1", 1.0, vdd_y - 0.3, 3.0, vdd_y + 0.3)
+
+
+# ---------------------------------------------------------------------------
+# bias_reference
+# ---------------------------------------------------------------------------
+
+# Metal2 tracks between the NMOS and PMOS rows, bottom to top. Nets that only
+# the NMOS row reaches lie below those of the PMOS row, so a stub rising from
+# one row never meets a stub falling from the other.
+BIAS_REFERENCE_TRACKS = ["vss", "ptat", "ibias_osc", "ibias_pwm", "ibias_ea", "ibias_drv",
+                         "pgate", "kick", "ngate", "vdd"]
+BIAS_REFERENCE_TRACK_BOTTOM = 11.0
+BIAS_REFERENCE_TRACK_PITCH  = 0.9
+
+
+def bias_reference_wire(block, wires, left, bottom, right, top, net):
+    """A Metal1 box, refused where it comes near another net's Metal1 from this registry."""
+    for other in wires:
+        if other[4] == net:
+            continue
+        apart_x = max(other[0] - right, left - other[2])
+        apart_y = max(other[1] - top, bottom - other[3])
+        if apart_x < 0.25 and apart_y < 0.25:
+            raise RuntimeError(f"Metal1 of {net} meets {other[4]} near ({left:.2f}, {bottom:.2f})")
+    wires.append((left, bottom, right, top, net))
+    block.box("Metal1", left, bottom, right, top)
+
+
+def bias_reference_stub(block, wires, pin, y, net):
+    """Extend a terminal strip vertically to height y."""
+    bias_reference_wire(block, wires, pin.left, min(pin.bottom, y - 0.15),
+                        pin.right, max(pin.top, y + 0.15), net)
+
+
+def bias_reference_gate_bar(block, devices, below):
+    """Join the gates of a row by a poly bar beyond the active, contacted under a Metal1 strap."""
+    gates = [gate for device in devices for gate in device.gates()]
+    if below:
+        edge = min(gate.bottom for gate in gates)
+        bar = (edge - 0.5, edge)
+    else:
+        edge = max(gate.top for gate in gates)
+        bar = (edge, edge + 0.5)
+    y = (bar[0] + bar[1]) / 2
+    block.box("GatPoly", gates[0].left, bar[0], gates[-1].right, bar[1])
+    for gate in gates:
+        block.via(gate.center().x, y, "GatPoly", "Metal1")
+    block.hwire("Metal1", y, gates[0].center().x, gates[-1].center().x)
+    return y
+
+
+def bias_reference_dummy(block, wires, device, outer, below, net):
+    """Tie a dummy's gate to its outer terminal; returns the x of that terminal."""
+    y = bias_reference_gate_bar(block, [device], below)
+    gate = device.gates()[0]
+    bias_reference_wire(block, wires, min(outer.left, gate.center().x), y - 0.15,
+                        max(outer.right, gate.center().x), y + 0.15, net)
+    bias_reference_stub(block, wires, outer, y, net)
+    return outer.center().x
+
+
+def bias_reference_thick_oxide(block, devices):
+    """Cover a row with one ThickGateOx box, since the PCells' own boxes leave gaps under TGO.e."""
+    boxes = [box for device in devices for box in device.shapes(44, 0)]
+    cover = pya.DBox(min(box.left for box in boxes), min(box.bottom for box in boxes),
+                     max(box.right for box in boxes), max(box.top for box in boxes))
+    block.cell.shapes(block.layout.layer(44, 0)).insert(cover)
+
+
+def bias_reference(block):
+    wires = []
+    track_y = {net: BIAS_REFERENCE_TRACK_BOTTOM + BIAS_REFERENCE_TRACK_PITCH * index
+               for index, net in enumerate(BIAS_REFERENCE_TRACKS)}
+    track_x = {net: [] for net in BIAS_REFERENCE_TRACKS}
+
+    def to_track(pin, net):
+        bias_reference_stub(block, wires, pin, track_y[net], net)
+        block.via(pin.center().x, track_y[net])
+        track_x[net].append(pin.center().x)
+
+    def column_to_track(x, y, net):
+        bias_reference_wire(block, wires, x - 0.15, min(y, track_y[net]) - 0.15,
+                            x + 0.15, max(y, track_y[net]) + 0.15, net)
+        block.via(x, track_y[net])
+        track_x[net].append(x)
+
+    # -----------------------------------------------------------------------
+    # NMOS row
+    # -----------------------------------------------------------------------
+
+    # The diode sits in the middle of the row. The eight ratio units lie four
+    # on each side of it, and each output pair is placed symmetrically about
+    # it, so every mirror shares the diode's centroid. The sense unit needs no
+    # matching and takes the last place before the right dummy.
+    order = (["dummy", "ibias_osc", "ibias_pwm", "ibias_ea", "ibias_drv"] + ["ratio"] * 4
+             + ["diode"] + ["ratio"] * 4
+             + ["ibias_drv", "ibias_ea", "ibias_pwm", "ibias_osc", "sense", "dummy"])
+    pitch = 5.6
+    units = [block.device("nmosHV", index * pitch, 0, w="10u", l="4u", ng="1")
+             for index in range(len(order))]
+    active = [unit for name, unit in zip(order, units) if name != "dummy"]
+    bias_reference_thick_oxide(block, units)
+    ngate_y = bias_reference_gate_bar(block, active, below=True)
+
+    tap_y = -2.81
+    for name, unit in zip(order, units):
+        source, drain = unit.pins()
+        if name == "dummy":
+            outer = source if unit is units[0] else drain
+            x = bias_reference_dummy(block, wires, unit, outer, True, "vss")
+            bias_reference_wire(block, wires, x - 0.08, tap_y, x + 0.08, ngate_y, "vss")
+            to_track(source, "vss")
+            to_track(drain, "vss")
+        elif name == "ratio":
+            to_track(source, "ptat")
+            to_track(drain, "pgate")
+        elif name == "diode":
+            to_track(source, "vss")
+            bias_reference_stub(block, wires, drain, ngate_y, "ngate")
+            to_track(drain, "ngate")
+        elif name == "sense":
+            to_track(source, "vss")
+            to_track(drain, "kick")
+        else:
+            to_track(source, "vss")
+            to_track(drain, name)
+
+    # substrate ties along the row, the start-up device and the resistors
+    block.device("ptap1", -1.0, tap_y - 0.39, w="172u", l="0.78u")
+
+    # -----------------------------------------------------------------------
+    # PMOS mirror
+    # -----------------------------------------------------------------------
+
+    # Each device of the pair is drawn as two 1u halves in common centroid,
+    # which LVS merges back into the schematic's 2u device.
+    row_y = 21.0
+    order = ["dummy", "mirror", "diode", "diode", "mirror", "dummy"]
+    origin = 2.8
+    halves = [block.device("pmosHV", origin + index * pitch, row_y, w="1u", l="4u", ng="1")
+              for index in range(len(order))]
+    pgate_y = bias_reference_gate_bar(block, halves[1:-1], below=False)
+    well_ties = []
+    for name, half in zip(order, halves):
+        source, drain = half.pins()
+        if name == "dummy":
+            outer = source if half is halves[0] else drain
+            well_ties.append(bias_reference_dummy(block, wires, half, outer, False, "vdd"))
+            to_track(source, "vdd")
+            to_track(drain, "vdd")
+        elif name == "mirror":
+            to_track(source, "vdd")
+            to_track(drain, "ngate")
+        else:
+            to_track(source, "vdd")
+            to_track(drain, "pgate")
+            bias_reference_stub(block, wires, drain, pgate_y, "pgate")
+
+    # -----------------------------------------------------------------------
+    # Start-up pull-up chain
+    # -----------------------------------------------------------------------
+
+    chain_pitch = 11.6
+    origin = 38.0
+    chain = [block.device("pmosHV", origin + index * chain_pitch, row_y, w="0.3u", l="10u", ng="1")
+             for index in range(6)]
+    chain_y = bias_reference_gate_bar(block, chain, below=False)
+    for upper, lower in zip(chain, chain[1:]):
+        drain, source = upper.pins()[1], lower.pins()[0]
+        bias_reference_wire(block, wires, drain.left, drain.bottom, source.right, drain.top,
+                            f"pull{chain.index(upper) + 1}")
+    to_track(chain[0].pins()[0], "vdd")
+    last_drain = chain[-1].pins()[1]
+    to_track(last_drain, "kick")
+    ngate_x = last_drain.right + 1.0
+    block.hwire("Metal1", chain_y, chain[-1].gates()[0].center().x, ngate_x)
+    column_to_track(ngate_x, chain_y, "ngate")
+
+    # well tie over both groups, reached through the mirror dummies
+    well_y = 23.2
+    block.device("ntap1", 2.5, well_y, w=f"{ngate_x - 2.5 - 1.0:.2f}u", l="1u")
+    for x in well_ties:
+        bias_reference_wire(block, wires, x - 0.08, pgate_y, x + 0.08, well_y + 0.5, "vdd")
+    block.box("NWell", 1.5, row_y - 0.62, ngate_x - 0.5, well_y + 1.5)
+
+    # -----------------------------------------------------------------------
+    # Start-up device
+    # -----------------------------------------------------------------------
+
+    start = block.device("nmosHV", 113.0, 4.0, w="1u", l="1u", ng="1")
+    source, drain = start.pins()
+    to_track(source, "ngate")
+    to_track(drain, "pgate")
+    gate = start.gates()[0]
+    contact_y = gate.bottom - 0.5
+    block.box("GatPoly", gate.left, contact_y - 0.3, gate.right, gate.bottom)
+    block.via(gate.center().x, contact_y, "GatPoly", "Metal1")
+    bias_reference_wire(block, wires, gate.center().x - 0.25, contact_y - 0.18,
+                        gate.center().x + 0.25, contact_y + 0.18, "kick")
+
+    # The gate reaches kick through this one strap alone, so that a patch can
+    # move it onto the source (the start-up leg fault).
+    kick_x = drain.right + 1.0
+    column_to_track(kick_x, contact_y, "kick")
+    block.hwire("Metal1", contact_y, gate.center().x + 0.25, kick_x)
+
+    # local substrate tie
+    tie = block.device("ptap1", kick_x + 1.0, 3.0, w="1u", l="1u").pins()[0]
+    column_to_track(tie.center().x, tie.center().y, "vss")
+
+    # -----------------------------------------------------------------------
+    # Gate-line capacitors
+    # -----------------------------------------------------------------------
+
+    cap_y = 23.0
+    for left, top_net, bottom_net in ((118.0, "pgate", "vdd"), (132.0, "ngate", "vss")):
+        block.device("cmim", left, cap_y, w="10u", l="10u")
+        via_y = cap_y - 2.5
+        top_x, bottom_x = left + 2.5, left + 7.5
+        block.via(top_x, via_y, "Metal1", "TopMetal1", 2, 2)
+        block.box("TopMetal1", top_x - 0.82, via_y - 0.82, top_x + 0.82, cap_y + 1.5)
+        block.via(bottom_x, via_y, "Metal1", "Metal5", 2, 2)
+        block.box("Metal5", bottom_x - 0.6, via_y - 0.6, bottom_x + 0.6, cap_y)
+        column_to_track(top_x, via_y, top_net)
+        column_to_track(bottom_x, via_y, bottom_net)
+
+    # -----------------------------------------------------------------------
+    # PTAT resistor
+    # -----------------------------------------------------------------------
+
+    right_end = 168.0
+    segments = [block.device("rppd", right_end, -6.0 - 2.0 * index, rotation=90,
+                             w="0.5u", l="170u", b="0") for index in range(3)]
+    ends = [sorted(segment.pins(), key=lambda box: box.left) for segment in segments]
+
+    def centre(box):
+        return box.center().x, box.center().y
+
+    (first_left, first_right), (second_left, second_right), (third_left, third_right) = ends
+    block.vwire("Metal1", first_right.center().x, second_right.center().y, first_right.center().y)
+    block.vwire("Metal1", second_left.center().x, third_left.center().y, second_left.center().y)
+
+    x, y = centre(third_right)
+    block.hwire("Metal1", y, x, x + 1.7)
+    block.vwire("Metal1", x + 1.7, y, tap_y)
+
+    # ptat leaves the track on a Metal2 column left of the rows
+    ptat_x = -3.5
+    x, y = centre(first_left)
+    block.hwire("Metal1", y, ptat_x, x)
+    block.via(ptat_x, y)
+    block.vwire("Metal2", ptat_x, y, track_y["ptat"])
+    track_x["ptat"].append(ptat_x)
+
+    # -----------------------------------------------------------------------
+    # Tracks and ports
+    # -----------------------------------------------------------------------
+
+    for net, xs in track_x.items():
+        block.hwire("Metal2", track_y[net], min(xs), max(xs))
+    for net in ["vdd", "vss", "ibias_osc", "ibias_pwm", "ibias_ea", "ibias_drv"]:
+        x, y = min(track_x[net]), track_y[net]
+        block.port(net, "Metal2", x - 0.15, y - 0.15, x + 0.85, y + 0.15)
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
 BLOCKS = {
+    "bias_reference": bias_reference,
+    "error_amplifier": error_amplifier,
     "feedback_divider": feedback_divider,
 }
 

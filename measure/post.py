@@ -151,6 +151,7 @@ def loadstep_figures(run):
     if np.count_nonzero(span) < 2:
         raise cycles.WindowError("fewer than two whole cycles lie in the 50 us after recovery")
     figures["ripple_pct"] = 100 * np.ptp(run.means[span]) / NOMINAL
+    figures["idle_ns"] = 1e9 * least_idle(run, step, run.edges[-1])
     figures["phase_margin_deg"] = margin.phase_margin(*run.step_response(step))
     return figures
 

@@ -140,6 +140,20 @@ def test_late_mean_of_the_load_step_is_the_end_of_the_record(tmp_path):
     assert figures(record, tmp_path, "loadstep")["late_error_pct"] == pytest.approx(1.0, abs=0.01)
 
 
+@pytest.mark.parametrize("late", [False, True])
+def test_least_idle_time_after_the_load_step(tmp_path, late):
+    record = step_record()
+    local = np.mod(record.time - record.offset, record.period)
+    record.gate[:] = np.where(local > 300e-9, 1.8, 0.0)
+    conduction = np.full_like(record.time, 100e-9)
+    after = np.nonzero(record.edges > record.step)[0][0]
+    conduction[record.cycle_index() == after + (150 if late else 3)] = 180e-9
+    # the longest conduction before the step must not count
+    conduction[record.cycle_index() == after - 10] = 190e-9
+    record.sw[:] = np.where(local < conduction, 2.2, 0.5)
+    assert figures(record, tmp_path, "loadstep")["idle_ns"] == pytest.approx(120, abs=6)
+
+
 def test_droop_is_below_the_settled_mean_not_above(tmp_path):
     record = step_record(droop=-0.02)
     result = figures(record, tmp_path, "loadstep")
