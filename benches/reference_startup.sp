@@ -62,9 +62,10 @@ if late_drv > latest
 end
 
 * A core that never started settles at leakage level, and the band around
-* that is met from the first step. Such a run must fail, so the figure is
-* only printed once every output carries at least a fifth of its 0.5 uA
-* and has been seen outside its band.
+* that is met from the first step. Such a run is given the whole 60 us as its
+* figure, which fails the row, because the outputs never reached a running
+* current. Every output must carry at least a fifth of its 0.5 uA to count
+* as started.
 let weakest = final_osc
 if final_pwm < weakest
   let weakest = final_pwm
@@ -80,12 +81,18 @@ let final_pwm_ua = final_pwm*1e6
 let final_ea_ua  = final_ea*1e6
 let final_drv_ua = final_drv*1e6
 print final_osc_ua final_pwm_ua final_ea_ua final_drv_ua
-if weakest > 0.1u and latest > 0
-  let current_time_us = latest*1e6
+if weakest < 0.1u
+  echo "the reference did not start within the run, so the figure is the run length"
+  let current_time_us = 60
   print current_time_us
 else
-  echo "error: the reference did not start, so it has no start-up time"
-  quit 1
+  if latest > 0
+    let current_time_us = latest*1e6
+    print current_time_us
+  else
+    echo "error: no output was ever outside its band, so the start was not seen"
+    quit 1
+  end
 end
 .endc
 
