@@ -18,15 +18,16 @@ xmp_thresh   threshold ibias     vdd    vdd   sg13_hv_pmos w=2u   l=4u    as=0.6
 * Threshold and ramp
 * ---------------------------------------------------------------------------
 
-* R_th 1.2 Mohm for V_H of 0.59 V at typical, its length centres the frequency
-xr_th1       threshold th1       vss          rppd w=0.5u l=296u
-xr_th2       th1       th2       vss          rppd w=0.5u l=296u
-xr_th3       th2       th3       vss          rppd w=0.5u l=296u
-xr_th4       th3       th4       vss          rppd w=0.5u l=296u
-xr_th5       th4       th5       vss          rppd w=0.5u l=296u
-xr_th6       th5       th6       vss          rppd w=0.5u l=296u
-xr_th7       th6       th7       vss          rppd w=0.5u l=296u
-xr_th8       th7       vss       vss          rppd w=0.5u l=296u
+* R_th 1.14 Mohm for V_H of 0.56 V at typical, its length centres the
+* frequency of the drawn cell
+xr_th1       threshold th1       vss          rppd w=0.5u l=281u
+xr_th2       th1       th2       vss          rppd w=0.5u l=281u
+xr_th3       th2       th3       vss          rppd w=0.5u l=281u
+xr_th4       th3       th4       vss          rppd w=0.5u l=281u
+xr_th5       th4       th5       vss          rppd w=0.5u l=281u
+xr_th6       th5       th6       vss          rppd w=0.5u l=281u
+xr_th7       th6       th7       vss          rppd w=0.5u l=281u
+xr_th8       th7       vss       vss          rppd w=0.5u l=281u
 
 * The comparator kicks the threshold node by about 0.1 V at each reset. The
 * filter cap holds the kick to a few mV, and it decays well before the next
@@ -72,24 +73,5 @@ xmn_buffer2  clkb2     clkb1     vss    vss   sg13_hv_nmos w=1u   l=0.45u as=0.3
 xmp_buffer2  clkb2     clkb1     vdd    vdd   sg13_hv_pmos w=2u   l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn_buffer3  clk       clkb2     vss    vss   sg13_hv_nmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp_buffer3  clk       clkb2     vdd    vdd   sg13_hv_pmos w=4u   l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-cw_threshold threshold vss 3f
-cw_th1       th1       vss 1f
-cw_th2       th2       vss 1f
-cw_th3       th3       vss 1f
-cw_th4       th4       vss 1f
-cw_th5       th5       vss 1f
-cw_th6       th6       vss 1f
-cw_th7       th7       vss 1f
-cw_tail      tail      vss 3f
-cw_mirror    mirror    vss 2f
-cw_stage     stage     vss 2f
-cw_gain      gain      vss 2f
-cw_clkb1     clkb1     vss 2f
-cw_clkb2     clkb2     vss 3f
 
 .ends oscillator

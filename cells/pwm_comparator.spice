@@ -18,15 +18,15 @@ xmn_nref   nbias  nbias  vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.
 * Level shift
 * ---------------------------------------------------------------------------
 
-* V_S = Vgs + I_S R_S, about 0.70 V plus 0.18 V at typical, which keeps VC
-* 0.1 V below the top of the amplifier window at fast_hot, 0.65 V
+* V_S = Vgs + I_S R_S, about 0.70 V plus 0.14 V at typical, which keeps VC
+* 0.1 V below the top of the amplifier window at ss and 105 C, 0.65 V
 xmn_follow vdd    vc     source vss   sg13_hv_nmos w=10u  l=1u   as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
-xr_shift1  source rs1    vss          rppd w=0.5u l=275u
-xr_shift2  rs1    rs2    vss          rppd w=0.5u l=275u
-xr_shift3  rs2    rs3    vss          rppd w=0.5u l=275u
-xr_shift4  rs3    rs4    vss          rppd w=0.5u l=275u
-xr_shift5  rs4    shift  vss          rppd w=0.5u l=275u
-* two NMOS units, I_S 0.25 uA through R_S 0.70 Mohm
+xr_shift1  source rs1    vss          rppd w=0.5u l=220u
+xr_shift2  rs1    rs2    vss          rppd w=0.5u l=220u
+xr_shift3  rs2    rs3    vss          rppd w=0.5u l=220u
+xr_shift4  rs3    rs4    vss          rppd w=0.5u l=220u
+xr_shift5  rs4    shift  vss          rppd w=0.5u l=220u
+* two NMOS units, I_S 0.25 uA through R_S 0.56 Mohm
 xmn_sink1  shift  nbias  vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmn_sink2  shift  nbias  vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
@@ -55,21 +55,5 @@ xmn_gain   gain   stage  vss    vss   sg13_hv_nmos w=0.4u l=0.5u as=0.136p ad=0.
 xmp_gain   gain   ibias  vdd    vdd   sg13_hv_pmos w=2u   l=4u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xmn_out    set    gain   vss    vss   sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p  ps=2.68u  pd=2.68u
 xmp_out    set    gain   vdd    vdd   sg13_hv_pmos w=2u   l=0.4u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-
-cw_nbias   nbias  vss 2f
-cw_source  source vss 3f
-cw_rs1     rs1    vss 1f
-cw_rs2     rs2    vss 1f
-cw_rs3     rs3    vss 1f
-cw_rs4     rs4    vss 1f
-cw_shift   shift  vss 3f
-cw_tail    tail   vss 3f
-cw_mirror  mirror vss 2f
-cw_stage   stage  vss 2f
-cw_gain    gain   vss 2f
 
 .ends pwm_comparator

@@ -154,3 +154,179 @@ signoff notes. The loop and load-step benches start with the rail at 0 V and the
 starts the reference through its start-up leg. Every figure of these benches is taken after the
 reference runs: the closed-loop figures after the release at 25 us, the quiescent current from
 10 us and the driver figures from 5 us.
+
+5 Crossing runs
+---------------
+
+Each block's shortest bench and the closed loop were run once outside CI at the crossings that
+the specification's ranges allow, on the schematic after the F1 and F2 repairs and before the
+core was drawn. The corners are in corners/crossings.toml, and `make crossings` repeats the runs
+(about 40 minutes on 8 cores). The loop runs at ff and -40 C, 0.65 V, and the load-step runs were
+made after the closed-loop decks were changed to start from rest (section 1).
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+   :widths: 16 12 12 12 48
+
+   * - Crossing
+     - MOS
+     - Rail
+     - Temperature
+     - Passives
+   * - ss_hot
+     - ss
+     - 1.6 V
+     - 105 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.6 V
+     - 105 C
+     - bcs
+   * - ff_cold
+     - ff
+     - 2.0 V
+     - -40 C
+     - bcs
+   * - tt_wcs
+     - tt
+     - 1.8 V
+     - 27 C
+     - wcs
+   * - tt_bcs
+     - tt
+     - 1.8 V
+     - 27 C
+     - bcs
+
+The closed loop regulates at every crossing. The table gives the loop bench's figures
+(`signoff sim corners/crossings.toml loop --corner CROSSING --at vin=0.35,0.65 --schematic`).
+
+.. list-table:: Closed loop at the crossings (schematic)
+   :header-rows: 1
+   :widths: 14 8 13 13 13 13 13 13
+
+   * - Crossing
+     - Input
+     - Window error
+     - Last 20 cycles
+     - VC
+     - Least idle
+     - Margin estimate
+     - Efficiency
+   * - ss_hot
+     - 0.35 V
+     - +0.05%
+     - +0.05%
+     - 1.22 V
+     - 240 ns
+     - 76 deg
+     - 62.6%
+   * - ss_hot
+     - 0.65 V
+     - +0.07%
+     - +0.08%
+     - 1.49 V
+     - 409 ns
+     - 76 deg
+     - 67.4%
+   * - ff_cold
+     - 0.35 V
+     - +0.44%
+     - -0.02%
+     - 0.90 V
+     - 31 ns
+     - 76 deg
+     - 54.5%
+   * - ff_cold
+     - 0.65 V
+     - -0.02%
+     - +0.03%
+     - 1.14 V
+     - 233 ns
+     - 76 deg
+     - 59.4%
+   * - tt_wcs
+     - 0.35 V
+     - -0.01%
+     - +0.02%
+     - 1.09 V
+     - 232 ns
+     - 76 deg
+     - 61.1%
+   * - tt_wcs
+     - 0.65 V
+     - +0.01%
+     - +0.04%
+     - 1.31 V
+     - 399 ns
+     - 74 deg
+     - 64.9%
+   * - tt_bcs
+     - 0.35 V
+     - +0.12%
+     - +0.01%
+     - 1.01 V
+     - 92 ns
+     - 76 deg
+     - 59.0%
+   * - tt_bcs
+     - 0.65 V
+     - +0.03%
+     - +0.06%
+     - 1.29 V
+     - 239 ns
+     - 76 deg
+     - 62.4%
+
+The load step at 0.5 V was run at the two crossings that take the most idle time
+(`signoff sim corners/crossings.toml loadstep --corner ff_cold,tt_bcs --schematic`). At ff_cold
+the droop is 0.46%, the ripple 0.38% and the least idle time 95 ns. At tt_bcs they are 0.55%,
+0.46% and 100 ns. The output never left the 2% band, and no ringing was found.
+
+The start-up and driver benches were run at all five crossings
+(`signoff sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs
+--schematic`). The first full-swing clock edge comes 5.08 to 5.51 us after the rail ramp starts
+(tt_wcs slowest), and the highest duty lies between 0.82 (tt_wcs) and 0.89 (ff_hot_low), inside the
+0.75 to 0.92 of driver_max_duty. The PWM comparator's delay in the driver bench is 9.6 to 11.2 ns.
+
+The error amplifier's window was measured at every corner and crossing by benches/window.sp
+(`signoff sim corners/crossings.toml window --corner CORNER --schematic`, one corner a run), as the
+range of VC over which the gain from FB stays above 46 dB on the loop's own 1.8 V rail.
+
+.. list-table:: Amplifier window (schematic)
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Lowest VC
+     - Highest VC
+     - Peak gain
+   * - tt
+     - 0.67 V
+     - 1.62 V
+     - 51.2 dB
+   * - slow_cold
+     - 0.56 V
+     - 1.67 V
+     - 52.3 dB
+   * - fast_hot
+     - 0.80 V
+     - 1.56 V
+     - 49.5 dB
+   * - ss_hot
+     - 0.72 V
+     - 1.58 V
+     - 50.3 dB
+   * - ff_cold
+     - 0.65 V
+     - 1.66 V
+     - 51.6 dB
+   * - tt_wcs
+     - 0.66 V
+     - 1.63 V
+     - 51.2 dB
+   * - tt_bcs
+     - 0.67 V
+     - 1.62 V
+     - 51.1 dB

@@ -115,3 +115,53 @@ A second reading of the plan found two more cases. Both held for the plan as wri
        the damping is taken from the sinusoid alone.
      - Unit test test_ringing_hidden_under_a_slow_recovery_is_found, on a synthetic loop of known
        margin.
+
+3 Review of the first cut
+-------------------------
+
+The first cut was read again against its own runs before the core was drawn. Four cases were
+found. The crossing runs named in the last column are recorded in the design notes, section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - After release the output dipped to 1.738 V and climbed back along a tail of about 50 us
+       from the R1 C1 zero near 3 kHz (tt, 0.35 V: 1.787 V in the window, 1.798 V at the end). The
+       -0.71% of output_typical and the 0.57 to 0.71% of load_step_ripple were this tail.
+     - medium
+     - R1 raised to 735 kohm (six rppd segments) and C1 cut to 37 pF (five plates, against
+       fifteen), which puts the zero near 6 kHz. C2 cut to 1 pF keeps its pole well above the
+       highest crossover. The loop and load-step benches print late_error_pct, the mean of the
+       last 20 cycles, beside the window figure.
+     - Rows output_typical, load_step_ripple, loop_phase_margin and load_step_phase_margin at every
+       corner. On the schematic the window error fell to 0.15% at most and the ripple to 0.53% at
+       most, and the margin estimates stayed at 69 degrees or more.
+   * - F2
+     - VC sat at 1.52 V at fast_hot, 0.65 V, against a high-gain window that ended at 1.53 V.
+     - medium
+     - The level shift V_S lowered by about 0.1 V (R_S from 1.12 to 0.56 Mohm), which moves every
+       VC down by about 0.14 V. The window is measured by benches/window.sp (gain of 46 dB).
+     - The loop bench's vc_window_v against the window bench, at every corner and crossing
+       (design notes, section 5).
+   * - F3
+     - The frequency band had 7% at each end on the schematic, and extraction adds ramp and
+       comparator capacitance.
+     - low
+     - R_th re-centred on the extracted oscillator so that both ends keep about equal margin.
+     - Row frequency of signoff/oscillator.toml and of signoff/lubro.toml, on the extracted
+       oscillator.
+   * - F4
+     - The idle time was 65 ns at fast_hot, 0.35 V, and a fast cold corner or low passives could
+       take the rest of it.
+     - medium
+     - None needed. The least idle time over the corners and crossings is 31 ns (ff, -40 C, bcs
+       passives, 0.35 V), so every specified case stays discontinuous.
+     - The loop and load-step benches print idle_ns. Crossing runs of the loop at ff -40 C and tt
+       with bcs passives, and of the load step at both.

@@ -715,12 +715,423 @@ def bias_reference(block):
 
 
 # ---------------------------------------------------------------------------
+# Channel routing shared by the oscillator and the PWM comparator
+# ---------------------------------------------------------------------------
+#
+# Devices stand in rows. Each row has a channel below it for the gates and one
+# above it for sources, drains and taps, every terminal reaching its net's
+# Metal3 track by a Metal2 stub. Nets met in more than one channel are joined
+# by Metal4 spines that run over the rows near their terminals. Switching nets
+# are kept apart from the high-impedance ones.
+
+TRACK_PITCH = 0.8
+SPINE_PITCH = 1.2
+DEVICE_GAP  = 0.8
+TAP_GAP     = 1.5
+STRIP_PITCH = 2.0
+
+def oscillator_router(noisy):
+    return {"tracks": [], "noisy": set(noisy)}
+
+
+def oscillator_channel(block, router, terminals, base, upward):
+    """Tracks for the terminals, above base when upward, else below it."""
+    nets = []
+    for net, *_ in terminals:
+        if net not in nets:
+            nets.append(net)
+
+    # A vss track runs between the quiet nets and the switching ones.
+    noisy = [net for net in nets if net in router["noisy"]]
+    quiet = [net for net in nets if net not in router["noisy"] and net != "vss"]
+    if noisy and quiet:
+        nets = quiet + ["vss"] + noisy
+    step = TRACK_PITCH if upward else -TRACK_PITCH
+    track_y = {net: base + step * (index + 1) for index, net in enumerate(nets)}
+    span = [x for _, x, *_ in terminals]
+
+    for net, x, y, *layer in terminals:
+        if not layer:
+            block.via(x, y)
+        block.vwire("Metal2", x, min(y, track_y[net]), max(y, track_y[net]))
+        block.via(x, track_y[net], "Metal2", "Metal3")
+
+    for net in nets:
+        xs = [x for name, x, *_ in terminals if name == net]
+        if net == "vss" and noisy and quiet:
+            xs = [min(span), max(span)]
+        router["tracks"].append((net, track_y[net], xs))
+    return base + step * (len(nets) + 1)
+
+
+def oscillator_row(block, router, bottom, devices, tap):
+    """One row of MOS devices with its two channels; returns the top."""
+    kinds = {kind for kind, *_ in devices if kind != "gap"}
+    pmos = kinds == {"pmosHV"}
+    gate_nets = [unit[5] for unit in devices if unit[0] != "gap"]
+
+    # gate channel
+    channel_top = bottom + TRACK_PITCH * (len(set(gate_nets)) + 1)
+    y = channel_top + 0.8
+
+    up = []
+    down = []
+
+    # devices
+    x = 1.0 + TAP_GAP
+    first = x
+    height = 0.0
+    for unit in devices:
+        if unit[0] == "gap":
+            x += unit[1]
+            continue
+        kind, width, length, source, drain, gate = unit
+        placed = block.device(kind, x, y, w=f"{width}u", l=f"{length}u", ng="1")
+        pins = placed.pins()
+        poly = placed.gates()[0]
+        up.append((source, pins[0].center().x, pins[0].center().y))
+        up.append((drain, pins[1].center().x, pins[1].center().y))
+        block.box("GatPoly", poly.left, y - 0.71, poly.right, poly.bottom)
+        block.via(poly.center().x, y - 0.53, "GatPoly", "Metal1")
+        block.box("Metal1", poly.center().x - 0.18, y - 0.68, poly.center().x + 0.18, y - 0.38)
+        down.append((gate, poly.center().x, y - 0.53))
+        height = max(height, width)
+        x += length + 0.68 + DEVICE_GAP
+    last = x - DEVICE_GAP
+
+    # Body tie as a strip along the top of the row, so that every device
+    # stays well inside the latch-up distance to a tie.
+    tie_y = y + height + 1.0
+    tie_kind, tie_height = ("ntap1", 1.0) if pmos else ("ptap1", 0.78)
+    tie = block.device(tie_kind, 0, tie_y, w=f"{round(last, 2)}u", l=f"{tie_height}u")
+    tie_pin = max(tie.pins(), key=lambda box: box.area())
+    up.insert(0, (tap, 0.5, tie_pin.center().y))
+
+    # wells and implants over the whole row
+    block.box("ThickGateOx", first - 0.62, y - 1.0, last + 0.62, y + height + 0.62)
+    if pmos:
+        block.box("NWell", -0.62, y - 0.62, last + 0.62, tie_y + tie_height + 0.62)
+        block.box("pSD", first - 0.18, y - 0.4, last + 0.18, y + height + 0.4)
+
+    oscillator_channel(block, router, down, channel_top, False)
+    return oscillator_channel(block, router, up, tie_y + tie_height + 1.0, True)
+
+
+def oscillator_comparator(block, router, bottom, pair, load, gain, inputs):
+    """Comparator core: PMOS pair over its NMOS load, wired without tracks.
+
+    pair, load and gain are (width, length); inputs names the two pair gates.
+    The mirror and stage nets stay inside, so they carry only short Metal2."""
+    pair_width, pair_length = pair
+    extent = pair_length + 0.68
+
+    # gate channel: the two inputs and vss
+    channel_top = bottom + TRACK_PITCH * 4
+    y = channel_top + 1.2
+    down = []
+    up = []
+
+    # NMOS: mirror diode, stage load, gain device
+    nmos = []
+    for x, (width, length) in zip((0.0, 2.5, 5.0), (load, load, gain)):
+        nmos.append(block.device("nmosHV", x, y, w=f"{width}u", l=f"{length}u", ng="1"))
+    height = max(load[0], gain[0])
+    for placed in nmos:
+        poly = placed.gates()[0]
+        block.box("GatPoly", poly.left, y - 0.71, poly.right, poly.bottom)
+    mirror_drain = nmos[0].pins()[1]
+    stage_drain = nmos[1].pins()[1]
+    gate = [placed.gates()[0] for placed in nmos]
+
+    # mirror gates joined by a poly bar, its contact strapped to the diode drain
+    block.box("GatPoly", gate[0].left, y - 0.71, gate[1].right, y - 0.41)
+    middle = round((gate[0].right + gate[1].left) / 2, 3)
+    block.via(middle, y - 0.56, "GatPoly", "Metal1")
+    block.box("Metal1", mirror_drain.left, y - 0.71, middle + 0.18, y - 0.41)
+    block.box("Metal1", mirror_drain.left, y - 0.41, mirror_drain.right, mirror_drain.bottom)
+
+    # stage drain strapped to the gain gate
+    block.via(gate[2].center().x, y - 0.56, "GatPoly", "Metal1")
+    block.box("Metal1", stage_drain.left, y - 0.71, gate[2].center().x + 0.18, y - 0.41)
+    block.box("Metal1", stage_drain.left, y - 0.41, stage_drain.right, stage_drain.bottom)
+
+    # substrate tie strip above the NMOS, sources strapped up to it
+    tie_y = y + height + 1.0
+    right = nmos[2].pins()[1].right + 0.3
+    block.device("ptap1", -3.0, tie_y, w=f"{round(right + 3.0, 2)}u", l="0.78u")
+    for placed in nmos:
+        source = placed.pins()[0]
+        block.box("Metal1", source.left, source.top, source.right, tie_y + 0.2)
+    down.append(("vss", -2.5, tie_y + 0.39))
+    block.box("ThickGateOx", -0.62, y - 1.0, nmos[2].box.right + 0.35, y + height + 0.62)
+
+    # PMOS pair, each drain straight over its NMOS drain
+    pair_y = tie_y + 0.78 + 1.6
+    pmos = []
+    for drain in (mirror_drain, stage_drain):
+        x = round(drain.center().x - (extent - 0.15), 3)
+        pmos.append(block.device("pmosHV", x, pair_y, w=f"{pair_width}u", l=f"{pair_length}u", ng="1"))
+    for placed, drain in zip(pmos, (mirror_drain, stage_drain)):
+        top = placed.pins()[1]
+        block.via(top.center().x, top.center().y)
+        block.via(drain.center().x, drain.center().y)
+        block.vwire("Metal2", drain.center().x, drain.center().y, top.center().y)
+
+    # Pair gates leave sideways on Metal1, then drop to the channel on Metal2
+    # clear of the drain lines.
+    left, right_pair = pmos[0].box.left + 0.62, pmos[1].box.right - 0.62
+    exits = (left - 0.9, right_pair + 0.9)
+    for placed, exit_x, net in zip(pmos, exits, inputs):
+        poly = placed.gates()[0]
+        center = poly.center().x
+        block.box("GatPoly", poly.left, pair_y - 0.71, poly.right, poly.bottom)
+        block.via(center, pair_y - 0.56, "GatPoly", "Metal1")
+        block.box("Metal1", min(center - 0.18, exit_x - 0.15), pair_y - 0.71,
+                  max(center + 0.18, exit_x + 0.15), pair_y - 0.41)
+        block.via(exit_x, pair_y - 0.56)
+        down.append((net, exit_x, pair_y - 0.56, "Metal2"))
+
+    # well tie strip on the tail, sources strapped up to it
+    tie_top = pair_y + pair_width + 1.0
+    tie_left = left - 0.5
+    block.device("ntap1", tie_left, tie_top, w=f"{round(right_pair + 0.5 - tie_left, 2)}u", l="1u")
+    for placed in pmos:
+        source = placed.pins()[0]
+        block.box("Metal1", source.left, source.top, source.right, tie_top + 0.2)
+    up.append(("tail", tie_left + 0.5, tie_top + 0.5))
+    block.box("NWell", tie_left - 0.62, pair_y - 0.62, right_pair + 1.12, tie_top + 1.62)
+    block.box("pSD", left - 0.18, pair_y - 0.4, right_pair + 0.18, pair_y + pair_width + 0.4)
+    block.box("ThickGateOx", left - 0.62, pair_y - 1.0, right_pair + 0.62,
+                    pair_y + pair_width + 0.62)
+
+    # gain output rises past the pair to the upper channel
+    gain_drain = nmos[2].pins()[1]
+    up.append(("gain", gain_drain.center().x, gain_drain.center().y))
+
+    oscillator_channel(block, router, down, channel_top, False)
+    return oscillator_channel(block, router, up, tie_top + 2.0, True)
+
+
+def oscillator_string(block, router, bottom, nodes, length):
+    """Straight rppd strips in series, linked at alternate ends by Metal1."""
+    count = len(nodes) - 1
+    strips = []
+    for index in range(count):
+        y = bottom + (count - 1 - index) * STRIP_PITCH
+        placed = block.device("rppd", length, y, rotation=90, w="0.5u", l=f"{length}u", b="0")
+        strips.append(sorted(placed.pins(), key=lambda box: box.left))
+
+    # Strip k runs from nodes[k] to nodes[k + 1], starting on the left when k
+    # is even. Each joint is a Metal1 link between two ends.
+    def side(index, node):
+        starts_left = index % 2 == 0
+        return 0 if (node == index) == starts_left else 1
+
+    for index in range(count - 1):
+        end = side(index, index + 1)
+        upper, lower = strips[index][end], strips[index + 1][end]
+        block.box("Metal1", upper.left, lower.bottom, upper.right, upper.top)
+
+    # ends of the string
+    first = strips[0][0]
+    up = [(nodes[0], first.center().x, first.center().y)]
+    end = side(count - 1, count)
+    last = strips[count - 1][end]
+    if end == 0:
+        lead = last.left - 1.2
+        block.box("Metal1", lead - 0.3, last.bottom, last.right, last.top)
+        up.append((nodes[-1], lead, last.center().y))
+    else:
+        up.append((nodes[-1], last.center().x, last.center().y))
+
+    # substrate tie for the resistor bodies
+    tie = block.device("ptap1", first.left - 4.0, first.bottom, w="1u", l="0.78u")
+    tie_pin = tie.pins()[0]
+    up.append(("vss", tie_pin.center().x, tie_pin.center().y))
+
+    top = bottom + (count - 1) * STRIP_PITCH + 0.5
+    return oscillator_channel(block, router, up, top + 1.2, True)
+
+
+def oscillator_capacitors(block, router, bottom, capacitors):
+    """MIM capacitors in a row, both plates brought up to the channel."""
+    y = bottom + 1.0
+    x = 0.0
+    up = []
+    height = 0.0
+    for size, top_net, bottom_net in capacitors:
+        block.device("cmim", x, y, w=f"{size}u", l=f"{size}u")
+
+        # bottom plate on Metal5
+        block.via(x + 0.5, y + size + 1.6, "Metal2", "Metal5", 2, 2)
+        block.box("Metal5", x + 0.15, y + size, x + 0.85, y + size + 1.6)
+        up.append((bottom_net, x + 0.5, y + size + 1.6, "Metal2"))
+
+        # top plate on TopMetal1
+        block.via(x + size - 1.1, y + size + 2.6, "Metal2", "TopMetal1", 2, 2)
+        block.box("TopMetal1", x + size - 2.2, y + size - 1.0, x + size, y + size + 2.6)
+        up.append((top_net, x + size - 1.1, y + size + 2.6, "Metal2"))
+
+        height = max(height, size)
+        x += size + 4.0
+    return oscillator_channel(block, router, up, y + height + 3.8, True)
+
+
+def oscillator_finish(block, router, ports):
+    """Metal3 tracks, Metal4 spines and the labelled ports."""
+    tracks = router["tracks"]
+    channels = {}
+    for net, _, _ in tracks:
+        channels[net] = channels.get(net, 0) + 1
+
+    # Each spine stands near the middle of its net's terminals, stepped aside
+    # from spines it would run beside. A switching net keeps three pitches
+    # from a high-impedance one.
+    def noisy(net):
+        return net in router["noisy"]
+
+    spine_x = {}
+    extent = {}
+    for net in sorted((net for net in channels if channels[net] > 1), key=lambda net: -channels[net]):
+        ys = [y for name, y, _ in tracks if name == net]
+        xs = sorted(x for name, _, line in tracks if name == net for x in line)
+        low, high = min(ys), max(ys)
+        target = round(xs[len(xs) // 2] / 0.05) * 0.05
+        for step in sorted(range(-400, 401), key=abs):
+            x = target + step * SPINE_PITCH / 2
+            clear = True
+            for other, other_x in spine_x.items():
+                other_low, other_high = extent[other]
+                if other_low > high + 1.0 or other_high < low - 1.0:
+                    continue
+                distance = SPINE_PITCH * (3 if noisy(net) != noisy(other) else 1)
+                if abs(x - other_x) < distance - 1e-6:
+                    clear = False
+                    break
+            if clear:
+                break
+        spine_x[net] = x
+        extent[net] = (low, high)
+
+    for net, y, xs in tracks:
+        reach = xs + ([spine_x[net]] if net in spine_x else [])
+        left, right = min(reach), max(reach)
+        if right - left < 0.6:
+            right = left + 0.6
+        block.hwire("Metal3", y, left, right)
+        if net in spine_x:
+            block.via(spine_x[net], y, "Metal3", "Metal4")
+
+    for net, x in spine_x.items():
+        block.vwire("Metal4", x, *extent[net])
+
+    for name in ports:
+        net, y, xs = next(track for track in tracks if track[0] == name)
+        block.port(name, "Metal3", xs[0] - 0.3, y - 0.15, xs[0] + 0.3, y + 0.15)
+
+
+# ---------------------------------------------------------------------------
+# oscillator
+# ---------------------------------------------------------------------------
+
+def oscillator(block, threshold_length=281.0):
+    router = oscillator_router(["gain", "clkb1", "clkb2", "clk"])
+
+    # C_r and the threshold filter
+    y = oscillator_capacitors(block, router, 0.0, [(16.0, "ramp", "vss"), (10.0, "threshold", "vss")])
+
+    # R_th, eight strips, threshold and vss at the left end
+    nodes = ["threshold"] + [f"th{index}" for index in range(1, 8)] + ["vss"]
+    y = oscillator_string(block, router, y, nodes, threshold_length)
+
+    # comparator
+    y = oscillator_comparator(block, router, y, (2.0, 1.0), (0.5, 0.5), (1.0, 0.45),
+                              ("ramp", "threshold"))
+
+    # clock buffer and reset switch
+    unit = "nmosHV"
+    y = oscillator_row(block, router, y, [
+        (unit, 0.5, 0.45, "vss", "clkb1",  "gain"),
+        (unit, 1.0, 0.45, "vss", "clkb2",  "clkb1"),
+        (unit, 2.0, 0.45, "vss", "clk",    "clkb2"),
+        (unit, 2.0, 0.45, "vss", "ramp",   "clk"),
+    ], "vss")
+
+    # clock buffer, then the current mirror with the diode in the middle
+    unit = "pmosHV"
+    y = oscillator_row(block, router, y, [
+        (unit, 1.0, 0.4, "vdd", "clkb1",     "gain"),
+        (unit, 2.0, 0.4, "vdd", "clkb2",     "clkb1"),
+        (unit, 4.0, 0.4, "vdd", "clk",       "clkb2"),
+        ("gap", 1.0),
+        (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "ramp",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "ibias",     "ibias"),
+        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "threshold", "ibias"),
+        (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
+    ], "vdd")
+
+    oscillator_finish(block, router, ["vdd", "vss", "ibias", "ramp", "clk"])
+
+
+# ---------------------------------------------------------------------------
+# pwm_comparator
+# ---------------------------------------------------------------------------
+
+def pwm_comparator(block):
+    router = oscillator_router(["gain", "set"])
+
+    # R_S, five strips from the shifted level back to the follower source
+    nodes = ["shift", "rs4", "rs3", "rs2", "rs1", "source"]
+    y = oscillator_string(block, router, 0.0, nodes, 220.0)
+
+    # output, sink mirror with its diode in the middle, follower
+    unit = "nmosHV"
+    y = oscillator_row(block, router, y, [
+        (unit, 1.0,  0.45, "vss",    "set",    "gain"),
+        ("gap", 1.0),
+        (unit, 1.0,  4.0,  "vss",    "shift",  "nbias"),
+        (unit, 1.0,  4.0,  "vss",    "nbias",  "nbias"),
+        (unit, 1.0,  4.0,  "vss",    "shift",  "nbias"),
+        ("gap", 1.0),
+        (unit, 10.0, 1.0,  "source", "vdd",    "vc"),
+    ], "vss")
+
+    # comparator
+    y = oscillator_comparator(block, router, y, (1.0, 0.4), (0.4, 0.5), (0.4, 0.5),
+                              ("ramp", "shift"))
+
+    # output, then the current mirror with the diode in the middle and the
+    # quarter unit
+    unit = "pmosHV"
+    y = oscillator_row(block, router, y, [
+        (unit, 2.0, 0.4, "vdd", "set",   "gain"),
+        ("gap", 1.0),
+        (unit, 2.0, 4.0, "vdd", "tail",  "ibias"),
+        (unit, 2.0, 4.0, "vdd", "gain",  "ibias"),
+        (unit, 2.0, 4.0, "vdd", "ibias", "ibias"),
+        (unit, 2.0, 4.0, "vdd", "tail",  "ibias"),
+        (unit, 2.0, 4.0, "vdd", "tail",  "ibias"),
+        ("gap", 1.5),
+        (unit, 1.0, 8.0, "vdd", "nbias", "ibias"),
+    ], "vdd")
+
+    oscillator_finish(block, router, ["vdd", "vss", "ibias", "ramp", "vc", "set"])
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
 BLOCKS = {
-    "bias_reference": bias_reference,
-    "error_amplifier": error_amplifier,
+    "bias_reference":   bias_reference,
+    "oscillator":       oscillator,
+    "pwm_comparator":   pwm_comparator,
+    "error_amplifier":  error_amplifier,
     "feedback_divider": feedback_divider,
 }
 
