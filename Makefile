@@ -9,7 +9,7 @@ CONFIG  := signoff/lubro.toml
 .PHONY: loop test unit signoff layout pictures crossings bench setup clean
 
 # closed loop at typical, 0.5 V input
-loop: setup
+loop: setup layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vin=0.5
 
 test: unit layout signoff
@@ -25,7 +25,7 @@ pictures: layout
 	klayout -zz -r doc/layouts.py -rd gds=build/gds -rd out=doc/figures
 
 # crossing corners on the schematic, outside CI (about 40 minutes on 8 cores)
-crossings: setup
+crossings: setup layout
 	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 --schematic --out build/signoff/crossings_loop
 	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs --schematic --out build/signoff/crossings_blocks
 
@@ -40,7 +40,7 @@ signoff: setup
 # one bench at one corner while designing: make bench BENCH=oscillator CORNER=slow_cold
 BENCH  ?= loop
 CORNER ?= tt
-bench: setup
+bench: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 setup:

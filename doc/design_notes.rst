@@ -69,6 +69,31 @@ kept. Figures are from the schematic at the corner named.
        abstol=1e-10 and chgtol=1e-15 beside reltol=1e-4 and Gear integration. A lower gmin made
        the rectifier fail instead, and reltol=1e-3 failed near 40 us.
 
+   * - loop bench
+     - At ff and -40 C with 0.65 V input ngspice found no operating point with the rail at 0 V, and
+       its transient fallback stopped with 'timestep too small' (crossing run).
+     - The loop and load-step decks start from rest with uic. Every node at zero is the state that
+       the pre-charge ramp starts from, and the same crossing then ran through.
+   * - error_amplifier
+     - The zero near 3 kHz left a 50 us tail after release and after a load step (review finding
+       F1).
+     - R1 of 735 kohm and C1 of 37 pF put the zero near 6 kHz, with C2 of 1 pF.
+   * - pwm_comparator
+     - VC reached 1.52 V at fast_hot, 0.65 V, against a window ending at 1.53 V (F2). With R_S cut
+       to 0.70 Mohm VC still reached 1.49 V at ss and 105 C, 0.65 V, 0.09 V below that crossing's
+       window top of 1.58 V.
+     - R_S of five 220 um segments (0.56 Mohm), which lowers every VC by about 0.19 V against the
+       first cut.
+
+   * - loop bench, extracted core
+     - At slow_cold, 0.35 V, ngspice stopped at 165.4 us with 'timestep too small', naming the
+       start-up leg's sense node (kick) of the extracted reference. The failure is numerical. The
+       same deck rerun alone failed at the same instant, and small changes moved it elsewhere or
+       cleared it (a 20 fF load on kick passed, a 4 ns largest step failed at the rectifier, a
+       1e10 ohm shunt failed at the rectifier at 100 us).
+     - The configuration adds rshunt=1e12, a 1e12 ohm shunt from every node to ground (1 pA per
+       volt), with which that run passed. The whole configuration was then run again with it.
+
 2 Departures from the plan
 --------------------------
 
@@ -81,39 +106,41 @@ The first cut departs from the plan's budgets in the places below. None of them 
    * - Item
      - Departure
    * - Level shift V_S
-     - V_S is 0.99 V at slow_cold, 0.97 V at tt and 0.95 V at fast_hot, where the plan expected
-       1.12 V and 0.85 V. The PTAT rise of I_S R_S cancels most of the fall of the follower's Vgs,
-       so the zero-duty level moves with V_H instead (1.46, 1.57 and 1.70 V). VC stays inside the
-       amplifier's window at every corner of the loop bench (1.10 to 1.52 V). The follower's body
-       is on vss, so the modulator gain is about 0.73/V_H at tt.
+     - V_S is 0.88 V at slow_cold, 0.84 V at tt and 0.78 V at fast_hot (driver bench, extracted
+       comparator), where the plan expected 1.12 V and 0.85 V. The PTAT rise of I_S R_S cancels
+       most of the fall of the follower's Vgs, so the zero-duty level moves with V_H instead. R_S
+       was cut twice (F2 and section 1) to keep VC 0.1 V inside the amplifier's window at every
+       corner and crossing. The follower's body is on vss, so the modulator gain is about
+       0.73/V_H at tt.
    * - error_amplifier current
      - 1.98 uA of its own against 1.7 uA, from a 0.25 uA bias branch beside the 1.75 uA tail. The
        whole controller draws 10.7 uA at tt against the 16 uA row.
    * - bias_reference current
      - 0.52 uA of its own, not 1.1 uA. The core runs 0.24 uA a branch with outputs of twice the
        unit. Its temperature ratios are 0.81 at -40 C and 1.23 at 105 C.
-   * - Amplifier window at fast_hot
-     - The gain stays above 46 dB up to 1.53 V at fast_hot, 0.07 V above VC at a duty of 0.2 where
-       the plan asked for 0.1 V. The loop bench puts VC at 1.52 V there at 0.65 V input, 0.01 V below the end of that window.
+   * - Amplifier window
+     - VC lies between 0.93 V (fast_hot, 0.35 V) and 1.40 V (ss and 105 C, 0.65 V) on the extracted
+       core, against windows of 0.80 to 1.56 V and 0.72 to 1.58 V there (section 5). The least
+       distance to a window end is 0.13 V.
    * - Start-up fault
-     - With the start-up device's gate tied to its source the startup row fails at tt and
-       slow_cold, but at fast_hot the core starts from leakage in 10.6 us and the row still
-       passes. The planted fault is not built yet.
+     - With the start-up device's gate tied to its source (the planted fault startup_leg_cut) the
+       start-up rows fail at tt and slow_cold, but at fast_hot the core starts from leakage in
+       12.9 us on the extracted reference and the row still passes there. The fault is caught by
+       the two other corners.
 
 3 Run time of the closed-loop benches
 -------------------------------------
 
 The loop and load-step decks simulate 225 us and 200 us of the whole controller with the bench
-power stage. About 500 time points are taken in each switching cycle, most of them at the clock,
-gate and switch-node edges, and each point evaluates 112 PSP transistors. The CPU time of every
-long run was read from the process table every 5 s during one whole run of .ci/run on a clean
-clone, with eight runs sharing the 8 cores. The whole of .ci/run took 24.7 minutes of wall time.
-The loop deck at tt and 0.5 V took 643 s when it was run on its own under /usr/bin/time, while
-five other runs shared the machine.
+power stage, now with the five drawn blocks taken from their extracted netlists. These hold 130
+transistors against 112 in the schematic, because the amplifier's input pair comes back as eight
+fingers and the reference and amplifier keep their dummies, and about 400 extracted capacitors.
+About 500 time points are taken in each switching cycle, most of them at the clock, gate and
+switch-node edges. The CPU time of every long run was read from the process table every 10 s
+during one whole `signoff run signoff/lubro.toml -j 8` of the extracted core, with eight runs
+sharing the 8 cores. That run took 28 minutes of wall time.
 
-The table lists the CPU time of each long run, one thread each.
-
-.. list-table::
+.. list-table:: CPU time of each long run, extracted core, one thread each
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -122,38 +149,40 @@ The table lists the CPU time of each long run, one thread each.
      - slow_cold
      - fast_hot
    * - loop, 0.35 V
-     - 723 s
-     - 758 s
-     - 773 s
+     - 802 s
+     - 741 s
+     - 859 s
    * - loop, 0.5 V
-     - 701 s
+     - 832 s
      - not run in CI
      - not run in CI
    * - loop, 0.65 V
-     - 737 s
-     - 984 s
-     - 787 s
+     - 831 s
+     - 709 s
+     - 869 s
    * - loadstep, 0.5 V
-     - 625 s
-     - 778 s
-     - 664 s
+     - 696 s
+     - 610 s
+     - 816 s
 
-Every loop run exceeds the 10 minutes that the plan allowed on one thread, and the longest
-(slow_cold, 0.65 V) takes 16.4 minutes. The time is spent in the transistor models at the
-switching edges, and a larger time step fails to converge at the oscillator reset (section 1).
-Merging parallel unit devices into multi-finger devices and a looser truncation tolerance
-(trtol=15 cut the power stage's time points by a quarter when it was run alone) are the next
-steps. Both need a full rerun of the corners before they are taken.
+Every long run still exceeds the 10 minutes that the plan allowed on one thread, by up to 45%
+(fast_hot, 0.65 V, 14.5 minutes). The runs with the extracted core take about as long as the
+schematic runs of the first cut did (10.4 to 16.4 minutes). CI takes longer than the 30 minutes
+aimed at, about 45 minutes on 8 cores by the sum of this run and the block configurations' runs,
+because the ten long runs need two rounds of the 8 cores and the oscillator's planted fault reruns
+its nine frequency runs. Merging the pair's fingers in the extracted netlist
+and a looser truncation tolerance are the next steps, and each needs a full rerun of the corners.
 
 4 Operating point of the closed-loop benches
 --------------------------------------------
 
-ngspice finds no operating point at the start of the loop, load-step, quiescent and driver
-benches, whose reference can rest at zero current, and falls back to a transient one, which
-signoff notes. The loop and load-step benches start with the rail at 0 V and the pre-charge ramp
-starts the reference through its start-up leg. Every figure of these benches is taken after the
-reference runs: the closed-loop figures after the release at 25 us, the quiescent current from
-10 us and the driver figures from 5 us.
+The loop and load-step benches start from rest (uic), with every node at 0 V, because no operating
+point was found at ff and -40 C with the rail at 0 V (section 1). The pre-charge ramp then starts
+the reference through its start-up leg. ngspice finds no operating point at the start of the
+quiescent and driver benches, whose reference can rest at zero current, and falls back to a
+transient one, which signoff notes. Every figure of these benches is taken after the reference
+runs: the closed-loop figures after the release at 25 us, the quiescent current from 10 us and
+the driver figures from 5 us.
 
 5 Crossing runs
 ---------------
@@ -279,6 +308,14 @@ The closed loop regulates at every crossing. The table gives the loop bench's fi
      - 76 deg
      - 62.4%
 
+These runs were made with R_S at 0.70 Mohm, where VC reached 1.49 V at ss_hot, 0.65 V, 0.09 V below
+that crossing's window top. After R_S was cut to 0.56 Mohm and the core was drawn, the same case
+was run again on the extracted core (`signoff sim corners/crossings.toml loop --corner ss_hot
+--at vin=0.65`): VC 1.40 V, window error +0.04%, least idle 414 ns, margin estimate 76 deg. The
+other crossings were not run again after that change. R_S alone moves VC down by about 0.05 V,
+which leaves the lowest VC of the table (0.90 V at ff_cold) about 0.2 V above that crossing's
+window floor of 0.65 V.
+
 The load step at 0.5 V was run at the two crossings that take the most idle time
 (`signoff sim corners/crossings.toml loadstep --corner ff_cold,tt_bcs --schematic`). At ff_cold
 the droop is 0.46%, the ripple 0.38% and the least idle time 95 ns. At tt_bcs they are 0.55%,
@@ -330,3 +367,88 @@ range of VC over which the gain from FB stays above 46 dB on the loop's own 1.8 
      - 0.67 V
      - 1.62 V
      - 51.1 dB
+
+6 Layout
+--------
+
+layout/draw.py draws the five blocks from the kit's PCells (`make layout`), and each block passes
+DRC, LVS and extraction in its own configuration. doc/layouts.py makes the pictures in
+doc/figures (`make pictures`). The table gives the size of each block and the transistors of its
+extracted netlist against the schematic's. Extraction returns one transistor a finger, and
+dummies come back too.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 22 22 18 38
+
+   * - Block
+     - Area
+     - Transistors
+     - Matching
+   * - bias_reference
+     - 7,651 um2
+     - 33 (27)
+     - 1:8 ratio and the eight outputs in one row about the diode, dummies at the ends, PMOS mirror
+       interdigitated
+   * - oscillator
+     - 26,607 um2
+     - 21 (21)
+     - PMOS units of ibias in one row about the diode, comparator pair in its own well over its load
+   * - pwm_comparator
+     - 18,179 um2
+     - 17 (17)
+     - PMOS units of ibias about the diode, NMOS sinks about their diode
+   * - error_amplifier
+     - 53,139 um2
+     - 29 (17)
+     - input pair as a cross-quad (rows D A B D and D B A D, each half 50u/3u with two fingers),
+       mirror and bias interdigitated, 1:7 tail with its diode in the middle
+   * - feedback_divider
+     - 4,055 um2
+     - none
+     - units placed D B A B B A B D, dummies on vss
+
+The failures below were met while drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Cause
+     - Fix
+   * - bias_reference
+     - Each 10u/4u NMOS draws its own ThickGateOx, and at a 5.6 um pitch the gaps were 0.38 um
+       against 0.86 um (TGO.e).
+     - One ThickGateOx box over the whole NMOS row.
+   * - bias_reference bench
+     - With the start-up leg cut the bench stopped with an error, and signoff does not count a run
+       that errors as a caught fault.
+     - A reference that never reaches a fifth of its current is given the whole 60 us run as its
+       start-up time, which fails the row.
+   * - error_amplifier
+     - One Metal5 sheet under the five C1 plates broke the 30 um slit rule (Slt.c.M5).
+     - The plates are joined by 10 um Metal5 bridges.
+   * - oscillator
+     - Long parallel tracks coupled the switching nets into the comparator (10 fF from clk to the
+       stage node, 14 fF from the gain node to the ramp). The extracted frequency ran from 1.3 to
+       3.7 MHz, and two runs gave no value.
+     - A vss track between switching and high-impedance nets in every channel, and each net's
+       Metal4 connector placed beside its own terminals.
+   * - oscillator
+     - Extraction lowered the band to 1.53 to 2.22 MHz (2.1% and 11.4% margin).
+     - R_th segments of 281 um against 296 um, for 1.61 to 2.32 MHz (7.1% at each end).
+   * - pwm_comparator
+     - The first layout gave 40 to 51 ns of delay, because each of the stage, mirror, gain and tail
+       nodes carried 15 to 16 fF of routing.
+     - A compact comparator core with the pair over its load, 1.5 fF on the stage node and 12 to
+       14 ns of delay.
+   * - oscillator, pwm_comparator
+     - Gate contacts, a single well tap at the end of a 50 um row, a Via1 over a capacitor's via
+       array and a 1.64 um TopMetal1 strap broke M1.d, LU.a, V1.b and TM1.a.
+     - A Metal1 pad on each gate contact, a tap strip along each row, capacitor stacks that start
+       at Metal2, and a 2.2 um strap.
+
+The oscillator's reset pulse is 11 to 22 ns on the extracted netlist against 4 to 7 ns on the
+schematic, because the gain node rises through a 1 uA pull-up into about 12 fF of routing. It
+shortens the longest on-time a little and is covered by the loop rows.

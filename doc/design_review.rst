@@ -154,9 +154,10 @@ found. The crossing runs named in the last column are recorded in the design not
      - The frequency band had 7% at each end on the schematic, and extraction adds ramp and
        comparator capacitance.
      - low
-     - R_th re-centred on the extracted oscillator so that both ends keep about equal margin.
+     - Extraction lowered the band to 1.53 to 2.22 MHz. The R_th segments were shortened from
+       296 to 281 um, for 1.61 to 2.32 MHz on the extracted oscillator, 7.1% from each limit.
      - Row frequency of signoff/oscillator.toml and of signoff/lubro.toml, on the extracted
-       oscillator.
+       oscillator at every corner and rail.
    * - F4
      - The idle time was 65 ns at fast_hot, 0.35 V, and a fast cold corner or low passives could
        take the rest of it.

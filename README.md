@@ -26,37 +26,67 @@ capacitor and load are bench models in `benches/power_stage.spice`.
 ## 2 Results
 
 The table gives the worst figure of each row of the specification over its corners and inputs.
-Every figure comes from the schematic (transistors with estimated wire loads, no extracted layout).
-They come from `make test` (`signoff run signoff/lubro.toml`), run by `.ci/run` on a clean clone of
-this revision, and agree with the `signoff sim` runs of each bench made while designing.
+The five core blocks (reference, oscillator, PWM comparator, error amplifier and divider) are
+drawn, and every row below runs on their extracted netlists, with the gate driver and power switch
+as schematics. The figures come from `signoff run signoff/lubro.toml` on this revision, the run
+that `make test` and `.ci/run` make.
 
-| row | limit | worst figure | at | bench | status |
-|---|---|---|---|---|---|
-| output_every_corner | within 4% | -0.83% | fast_hot, 0.35 V | loop | met (schematic) |
-| output_typical | within 2% | -0.71% | tt, 0.35 V | loop | met |
-| offset_3sigma | at most 10 mV | 5.52 mV | tt, 30 samples | offset | met |
-| frequency | 1.5 to 2.5 MHz | 1.61 to 2.33 MHz | slow_cold 1.6 V, fast_hot 1.6 V | oscillator | met (schematic) |
-| startup | at most 20 us | 6.04 us | slow_cold | startup | met |
-| quiescent_current | at most 16 uA | 10.66 uA | tt | quiescent | met |
-| load_step_droop | under 3% | 0.75% | fast_hot | loadstep | met |
-| load_step_recovery | at most 50 us | 0 us (never left 2%) | every corner | loadstep | met |
-| load_step_ripple | under 1% | 0.71% | slow_cold | loadstep | met |
-| loop_phase_margin | at least 45 deg | 71.2 deg (estimate) | slow_cold, 0.65 V | loop | met |
-| load_step_phase_margin | at least 45 deg | 71.9 deg (estimate) | slow_cold | loadstep | met |
-| model_agreement | within 1% | no figure | | model | open: the model is not built |
-| efficiency (stretch) | at least 60% | 57.9% | tt, 0.5 V | loop | missed |
+| row | limit | worst figure | at | bench | netlist | status |
+|---|---|---|---|---|---|---|
+| output_every_corner | within 4% | +0.11% | fast_hot, 0.35 V | loop | extracted core | met |
+| output_typical | within 2% | +0.03% | tt, 0.35 V | loop | extracted core | met |
+| offset_3sigma | at most 10 mV | 6.45 mV | tt, 30 samples | offset | extracted amplifier and divider | met |
+| frequency | 1.5 to 2.5 MHz | 1.60 to 2.32 MHz | slow_cold 1.6 V, fast_hot 1.6 V | oscillator | extracted core | met |
+| startup | at most 20 us | 6.01 us | slow_cold | startup | extracted core | met |
+| quiescent_current | at most 16 uA | 10.81 uA | tt | quiescent | extracted core | met |
+| load_step_droop | under 3% | 0.62% | fast_hot | loadstep | extracted core | met |
+| load_step_recovery | at most 50 us | 0 us (never left 2%) | every corner | loadstep | extracted core | met |
+| load_step_ripple | under 1% | 0.52% | fast_hot | loadstep | extracted core | met |
+| loop_phase_margin | at least 45 deg | 67.8 deg (estimate) | slow_cold, 0.65 V | loop | extracted core | met |
+| load_step_phase_margin | at least 45 deg | 69.1 deg (estimate) | slow_cold | loadstep | extracted core | met |
+| model_agreement | within 1% | no figure | | model | | open: the model is not built |
+| efficiency (stretch) | at least 60% | 62.1% | tt, 0.5 V | loop | extracted core | met |
 
 The phase margins are estimates from the cycle-mean output after a load step on the transistor
 loop, taken from the damping of a fitted sinusoid by the second-order relation. A response with no
-ringing reads 76.3 degrees. The output and frequency rows ask for the extracted core, which is not
-drawn yet, so they stand on the schematic alone.
+ringing reads 76.3 degrees. The loop and load-step benches also print the mean of the last 20
+cycles (late_error_pct), within 0.05% of 1.8 V in every run, so the window figures are not taken
+on a slow tail.
 
-The project's own rows hold the cases of the design review.
+The project's own rows hold cases of the design review.
 
-| row | limit | worst figure | at | bench |
+| row | limit | worst figure | at | bench | netlist |
+|---|---|---|---|---|---|
+| release_overshoot | at most 2% above 1.8 V | +0.07% | tt, 0.65 V | loop | extracted core |
+| driver_max_duty | 0.75 to 0.92 | 0.80 to 0.87 | slow_cold, fast_hot | driver | extracted comparator, schematic driver |
+
+Each drawn block also has a configuration of its own, which requires zero DRC errors, an LVS
+match and its row on the extracted netlist at every corner. The figures come from `signoff run
+signoff/NAME.toml` on this revision.
+
+| block | row | limit | figure | area |
 |---|---|---|---|---|
-| release_overshoot | at most 2% above 1.8 V | -0.02% | tt, 0.65 V | loop |
-| driver_max_duty | 0.75 to 0.92 | 0.80 to 0.87 | slow_cold, fast_hot | driver |
+| bias_reference | startup.current_time_us | at most 20 us | 5.51 to 6.49 us | 7,651 um2 |
+| oscillator | oscillator.frequency_mhz | 1.5 to 2.5 MHz | 1.61 to 2.32 MHz | 26,607 um2 |
+| pwm_comparator | pwm.delay_ns | at most 20 ns | 12.3 to 14.2 ns | 18,179 um2 |
+| error_amplifier | offset.input_offset_mv | at most 10 mV (3 sigma) | 6.02 mV | 53,139 um2 |
+| feedback_divider | divider.input_error_mv | at most 10 mV (3 sigma) | 3.10 mV | 4,055 um2 |
+
+The pictures below are made by `make pictures` (doc/layouts.py) from the GDS that `make layout`
+draws.
+
+| block | layout |
+|---|---|
+| bias_reference | ![bias_reference](doc/figures/layout_bias_reference.png) |
+| oscillator | ![oscillator](doc/figures/layout_oscillator.png) |
+| pwm_comparator | ![pwm_comparator](doc/figures/layout_pwm_comparator.png) |
+| error_amplifier | ![error_amplifier](doc/figures/layout_error_amplifier.png) |
+| feedback_divider | ![feedback_divider](doc/figures/layout_feedback_divider.png) |
+
+The closed loop was also run once outside CI at the crossings of the specification's ranges (ss at
+105 C, ff at -40 C, tt with wcs and with bcs passives), on the schematic. It regulates within 0.45%
+at every crossing, and the least idle time, 31 ns at ff, -40 C, 0.35 V, keeps the converter
+discontinuous. The design notes (section 5) give every crossing figure and its command.
 
 ## 3 Use
 
@@ -65,9 +95,11 @@ Two commands do everything on a fresh machine with the PDK and the tools below.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages it needs, then runs the main job: the closed loop at typical with 0.5 V input, printing the output error, efficiency and ripple |
-| `make test` | runs the unit tests of the measurement code, then `signoff run signoff/lubro.toml` over every corner |
+| `make test` | runs the unit tests of the measurement code, draws the core (`make layout`), then `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=oscillator CORNER=slow_cold` runs one bench at one corner while designing.
+`make crossings` repeats the crossing runs outside CI, and `make pictures` redraws the layout
+pictures in `doc/figures` with `doc/layouts.py`.
 
 The project needs these tools on the machine:
 
@@ -75,6 +107,8 @@ The project needs these tools on the machine:
 |---|---|
 | signoff | the project's sign-off command. It runs every bench at every corner and judges each figure against the specification. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list |
 | ngspice 45 with OSDI | every simulation |
+| KLayout with the kit's PCells | drawing the core (`layout/draw.py`) |
+| Magic and Netgen | extraction and LVS inside signoff |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models |
 | Python 3 with NumPy, SciPy and pytest | the measurement scripts and their tests (`requirements.txt`) |
 
@@ -86,8 +120,10 @@ The project needs these tools on the machine:
 | `benches/` | ngspice testbenches and the bench power stage |
 | `measure/` | cycle means, windows and the phase-margin estimate of the closed-loop benches |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `layout/` | `draw.py`, the KLayout script that draws the five core blocks into `build/gds` |
+| `signoff/` | one configuration for the whole controller and one for each drawn block, the locked limits, and the pending list |
+| `corners/` | the crossing corners, run outside CI |
+| `doc/` | the design review, the design notes and the layout pictures |
 
 ## 5 Open items
 
