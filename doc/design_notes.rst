@@ -167,10 +167,9 @@ sharing the 8 cores. That run took 28 minutes of wall time.
 
 Every long run still exceeds the 10 minutes that the plan allowed on one thread, by up to 45%
 (fast_hot, 0.65 V, 14.5 minutes). The runs with the extracted core take about as long as the
-schematic runs of the first cut did (10.4 to 16.4 minutes). CI takes longer than the 30 minutes
-aimed at, about 45 minutes on 8 cores by the sum of this run and the block configurations' runs,
-because the ten long runs need two rounds of the 8 cores and the oscillator's planted fault reruns
-its nine frequency runs. Merging the pair's fingers in the extracted netlist
+schematic runs of the first cut did (10.4 to 16.4 minutes). The whole of .ci/run took 35 minutes of wall time
+on a clean clone (8 cores), against the 30 minutes aimed at, because the ten long runs need two
+rounds of the 8 cores. Merging the pair's fingers in the extracted netlist
 and a looser truncation tolerance are the next steps, and each needs a full rerun of the corners.
 
 4 Operating point of the closed-loop benches
@@ -395,7 +394,7 @@ dummies come back too.
      - 21 (21)
      - PMOS units of ibias in one row about the diode, comparator pair in its own well over its load
    * - pwm_comparator
-     - 18,179 um2
+     - 14,614 um2
      - 17 (17)
      - PMOS units of ibias about the diode, NMOS sinks about their diode
    * - error_amplifier
@@ -448,6 +447,10 @@ The failures below were met while drawing.
        array and a 1.64 um TopMetal1 strap broke M1.d, LU.a, V1.b and TM1.a.
      - A Metal1 pad on each gate contact, a tap strip along each row, capacitor stacks that start
        at Metal2, and a 2.2 um strap.
+
+R_th was re-centred for the drawn oscillator. The schematic alone, without wire loads, now runs
+fast (1.71 to 2.48 MHz, 0.8% below the upper limit at fast_hot, 1.6 V), so a run with
+--schematic no longer stands for the oscillator's band.
 
 The oscillator's reset pulse is 11 to 22 ns on the extracted netlist against 4 to 7 ns on the
 schematic, because the gain node rises through a 1 uA pull-up into about 12 fF of routing. It

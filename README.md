@@ -68,7 +68,7 @@ signoff/NAME.toml` on this revision.
 |---|---|---|---|---|
 | bias_reference | startup.current_time_us | at most 20 us | 5.51 to 6.49 us | 7,651 um2 |
 | oscillator | oscillator.frequency_mhz | 1.5 to 2.5 MHz | 1.61 to 2.32 MHz | 26,607 um2 |
-| pwm_comparator | pwm.delay_ns | at most 20 ns | 12.3 to 14.2 ns | 18,179 um2 |
+| pwm_comparator | pwm.delay_ns | at most 20 ns | 12.3 to 14.2 ns | 14,614 um2 |
 | error_amplifier | offset.input_offset_mv | at most 10 mV (3 sigma) | 6.02 mV | 53,139 um2 |
 | feedback_divider | divider.input_error_mv | at most 10 mV (3 sigma) | 3.10 mV | 4,055 um2 |
 
