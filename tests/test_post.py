@@ -54,6 +54,13 @@ def test_late_mean_is_the_last_20_cycles_before_the_step(tmp_path):
     assert result["late_error_pct"] == pytest.approx(-0.5, abs=0.01)
 
 
+def test_late_mean_needs_20_whole_cycles(tmp_path):
+    record = Record()
+    run = post.Run(record.write(tmp_path / "loop.data"))
+    with pytest.raises(post.cycles.WindowError):
+        post.late_error_pct(run, record.edges[15])
+
+
 def test_efficiency_of_a_known_draw(tmp_path):
     record = Record()
     record.current[:] = 1.8**2 / 10e3 / 0.5 / 0.6
