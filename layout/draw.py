@@ -168,12 +168,11 @@ def feedback_divider(block):
 
     # substrate ties under the vss track
     tap_y = vss_track - 2.5
-    tap = block.device("ptap1", 0, tap_y - 0.39, w=f"{7 * pitch + 1}u", l="0.78u")
+    block.device("ptap1", 0, tap_y - 0.39, w=f"{7 * pitch + 1}u", l="0.78u")
     for x in ties:
         block.vwire("Metal1", x, tap_y, vss_track)
     block.hwire("Metal2", vss_track, min(ties), max(ties))
     block.port("vss", "Metal2", min(ties) - 0.15, vss_track - 0.15, min(ties) + 0.15, vss_track + 0.15)
-    return tap
 
 
 # ---------------------------------------------------------------------------
