@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lubro.toml
 
-.PHONY: loop test unit signoff layout pictures crossings bench setup clean
+.PHONY: loop test unit signoff layout pictures crossings bench model sweep stability records plots setup clean
 
 # closed loop at typical, 0.5 V input
 loop: setup layout
@@ -29,6 +29,45 @@ crossings: setup layout
 	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 --schematic --out build/signoff/crossings_loop
 	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs --schematic --out build/signoff/crossings_blocks
 
+# ---------------------------------------------------------------------------
+# Model and records, outside CI
+# ---------------------------------------------------------------------------
+
+# The model bench writes the block parameters of each corner into its run
+# folder. `make test` leaves them under build/signoff/lubro, `make model`
+# under build/signoff/model (about 10 minutes on 3 cores).
+MODEL_RUNS       ?= build/signoff/lubro
+MODEL_PARAMETERS ?= $(MODEL_RUNS)/spec/model/{corner}_vin_0.5/parameters.json
+
+model: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/signoff/model
+
+# input and load sweeps of the model into doc/records (about 15 minutes on 6 cores)
+sweep: setup
+	$(PYTHON) model/sweep.py --parameters $(MODEL_PARAMETERS)
+
+# loop gain of the model at typical, 0.5 V
+stability: setup
+	$(PYTHON) model/stability.py --parameters $(subst {corner},tt,$(MODEL_PARAMETERS))
+
+# transistor records at typical on the extracted core (about 20 minutes on 3 cores)
+records: setup layout
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vin=0.45 --out build/records/loop_045 & first=$$!; \
+	$(SIGNOFF) sim corners/records.toml loopgain --corner tt --out build/records/loopgain & second=$$!; \
+	$(SIGNOFF) sim corners/records.toml losses --corner tt --out build/records/losses & third=$$!; \
+	wait $$first || status=1; wait $$second || status=1; wait $$third || status=1; exit $$status
+	$(PYTHON) measure/loopgain.py build/records/loopgain/spec/loopgain/tt/loopgain.data --corner tt \
+		--source "transistors, extracted core" --csv doc/records/loop_gain_transistors.csv
+	$(PYTHON) measure/losses.py build/records/losses/spec/losses/tt/losses.data --corner tt \
+		--source "transistors, extracted core" --csv doc/records/losses_transistors.csv
+	$(PYTHON) measure/loop_record.py build/records/loop_045/spec/loop/tt_vin_0.45/post.log --vin 0.45 --corner tt \
+		--source "transistors, extracted core" --csv doc/records/loop_045_transistors.csv
+
+# curves of the datasheet from the records and the last runs
+plots: setup
+	$(PYTHON) doc/plots.py
+
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -44,9 +83,10 @@ bench: setup layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 setup:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "error: Icarus Verilog (iverilog) is not installed"; exit 1; }
 
 clean:
 	rm -rf build

@@ -40,7 +40,8 @@ xmp_out    vc     mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=1  as=4.08p ad=
 * Compensation
 * ---------------------------------------------------------------------------
 
-* R1 735 kohm in rppd, gm R1 = 17 tracking the reference resistor
+* R1 about 0.72 Mohm in rppd (735 kohm by sheet count), gm R1 = 17 tracking
+* the reference resistor
 xr1_1      vc     r1_1   vss  rppd w=0.5u l=238u
 xr1_2      r1_1   r1_2   vss  rppd w=0.5u l=238u
 xr1_3      r1_2   r1_3   vss  rppd w=0.5u l=238u
