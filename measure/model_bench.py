@@ -36,8 +36,8 @@ PARALLEL_RUNS = 2
 PARAMETERS = {
     "quiescent": ["supply_current_ua"],
     "oscillator": ["frequency_mhz", "ramp_slope_v_per_us", "clock_pulse_ns"],
-    "driver": ["pwm_delay_ns", "level_shift_v", "blanking_ns", "gate_on_delay_ns", "gate_off_delay_ns",
-               "gate_charge_pc"],
+    "driver": ["pwm_delay_ns", "level_shift_v", "level_shift_vc_v", "level_shift_gain", "blanking_ns",
+               "gate_on_delay_ns", "gate_off_delay_ns", "gate_charge_pc"],
     "amplifier": ["amplifier_offset_mv", "amplifier_balance_v", "amplifier_gm_us", "amplifier_rout_mohm",
                   "r1_kohm", "c2_pf", "c1_pf", "amplifier_current_ua"],
     "switch": ["switch_ohms", "switch_capacitance_pf"],
@@ -45,7 +45,8 @@ PARAMETERS = {
 }
 
 # keys of the parameter file, in the order they are printed
-ORDER = ["frequency_mhz", "ramp_slope_v_per_us", "clock_pulse_ns", "pwm_delay_ns", "level_shift_v", "blanking_ns",
+ORDER = ["frequency_mhz", "ramp_slope_v_per_us", "clock_pulse_ns", "pwm_delay_ns", "level_shift_v",
+         "level_shift_vc_v", "level_shift_gain", "blanking_ns",
          "gate_on_delay_ns", "gate_off_delay_ns", "gate_charge_pc", "switch_ohms", "switch_capacitance_pf",
          "amplifier_offset_mv", "amplifier_balance_v", "amplifier_gm_us", "amplifier_rout_mohm", "r1_kohm", "c2_pf",
          "c1_pf", "amplifier_current_ua", "divider_ratio", "supply_current_ua", "temperature_c", "vref_v"]

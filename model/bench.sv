@@ -11,7 +11,8 @@ module bench;
     // -----------------------------------------------------------------------
 
     real frequency_mhz, ramp_slope_v_per_us, clock_pulse_ns;
-    real pwm_delay_ns, level_shift_v, blanking_ns, gate_on_delay_ns, gate_off_delay_ns;
+    real pwm_delay_ns, level_shift_v, level_shift_vc_v, level_shift_gain;
+    real blanking_ns, gate_on_delay_ns, gate_off_delay_ns;
     real amplifier_gm_us, amplifier_rout_mohm, amplifier_offset_mv, amplifier_current_ua;
     real amplifier_balance_v, r1_kohm, c1_pf, c2_pf, divider_ratio;
     real supply_current_ua, gate_charge_pc, switch_ohms, switch_capacitance_pf;
@@ -54,7 +55,8 @@ module bench;
     lubro dut (
         .tick (tick), .en (en), .vout (vout), .vref (vref),
         .frequency_mhz (frequency_mhz), .slope_v_per_ns (slope_v_per_ns), .pulse_ns (clock_pulse_ns),
-        .pwm_delay_ns (pwm_delay_ns), .level_shift (level_shift_v), .blanking_ns (blanking_ns),
+        .pwm_delay_ns (pwm_delay_ns), .level_shift (level_shift_v), .shift_vc (level_shift_vc_v),
+        .shift_gain (level_shift_gain), .blanking_ns (blanking_ns),
         .on_delay_ns (gate_on_delay_ns), .off_delay_ns (gate_off_delay_ns),
         .gm (gm), .rout (rout), .offset (offset), .amplifier_current (amplifier_current),
         .balance (amplifier_balance_v), .r1 (r1), .c1 (c1), .c2 (c2),
@@ -88,6 +90,8 @@ module bench;
         need("clock_pulse_ns", clock_pulse_ns);
         need("pwm_delay_ns", pwm_delay_ns);
         need("level_shift_v", level_shift_v);
+        need("level_shift_vc_v", level_shift_vc_v);
+        need("level_shift_gain", level_shift_gain);
         need("blanking_ns", blanking_ns);
         need("gate_on_delay_ns", gate_on_delay_ns);
         need("gate_off_delay_ns", gate_off_delay_ns);

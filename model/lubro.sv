@@ -40,9 +40,10 @@ endmodule
 // PWM comparator with level shift
 // ---------------------------------------------------------------------------
 
-// set rises t_d after the ramp passes VC - V_S and falls t_d after the reset.
-// The crossing is taken from the ramp's own equation, so it does not depend
-// on the tick.
+// set rises t_d after the ramp passes the shifted level and falls t_d after
+// the reset. The follower gives the level a gain g below one from VC:
+// level = VC_0 - V_S + g (VC - VC_0), with V_S taken at VC_0. The crossing
+// is taken from the ramp's own equation, so it does not depend on the tick.
 module pwm_comparator (
     input  logic tick,
     input  logic clk,
@@ -50,6 +51,8 @@ module pwm_comparator (
     input  real  slope_v_per_ns,
     input  real  vc,
     input  real  level_shift,
+    input  real  shift_vc,
+    input  real  shift_gain,
     input  real  delay_ns,
     output logic set
 );
@@ -68,7 +71,7 @@ module pwm_comparator (
     end
 
     always @(tick) begin
-        level = vc - level_shift;
+        level = shift_vc - level_shift + shift_gain * (vc - shift_vc);
         if (!clk && !crossed && slope_v_per_ns * ($realtime - ramp_start) >= level) begin
             crossed  = 1'b1;
             crossing = ramp_start + (level > 0.0 ? level / slope_v_per_ns : 0.0);
@@ -185,6 +188,8 @@ module lubro (
     input  real  pulse_ns,
     input  real  pwm_delay_ns,
     input  real  level_shift,
+    input  real  shift_vc,
+    input  real  shift_gain,
     input  real  blanking_ns,
     input  real  on_delay_ns,
     input  real  off_delay_ns,
@@ -220,7 +225,8 @@ module lubro (
 
     pwm_comparator comparator (
         .tick (tick), .clk (clk), .ramp_start (ramp_start), .slope_v_per_ns (slope_v_per_ns),
-        .vc (vc), .level_shift (level_shift), .delay_ns (pwm_delay_ns), .set (set)
+        .vc (vc), .level_shift (level_shift), .shift_vc (shift_vc), .shift_gain (shift_gain),
+        .delay_ns (pwm_delay_ns), .set (set)
     );
 
     gate_driver driver (

@@ -23,9 +23,9 @@ LAST_CYCLE = 200
 # block parameters that the bench requires, in the units of their names
 PARAMETERS = [
     "frequency_mhz", "ramp_slope_v_per_us", "clock_pulse_ns", "pwm_delay_ns", "level_shift_v",
-    "blanking_ns", "gate_on_delay_ns", "gate_off_delay_ns", "amplifier_gm_us", "amplifier_rout_mohm",
-    "amplifier_offset_mv", "amplifier_current_ua", "amplifier_balance_v", "r1_kohm", "c1_pf", "c2_pf",
-    "divider_ratio", "supply_current_ua", "gate_charge_pc", "switch_ohms", "switch_capacitance_pf",
+    "level_shift_vc_v", "level_shift_gain", "blanking_ns", "gate_on_delay_ns", "gate_off_delay_ns",
+    "amplifier_gm_us", "amplifier_rout_mohm", "amplifier_offset_mv", "amplifier_current_ua", "amplifier_balance_v",
+    "r1_kohm", "c1_pf", "c2_pf", "divider_ratio", "supply_current_ua", "gate_charge_pc", "switch_ohms", "switch_capacitance_pf",
     "temperature_c", "vref_v",
 ]
 

@@ -23,7 +23,7 @@ LOADS = [10e3, 8.2e3, 6.8e3, 5.6e3, 4.7e3, 3.9e3, 3.3e3, 2.7e3, 2.2e3, 1.8e3, 1.
          1.0e3, 820, 680, 560, 470, 390, 330, 270, 220, 180, 150, 120, 100]
 
 COLUMNS = ["vin_v", "rload_ohms", "load_ma", "settled_v", "error_pct", "holds", "efficiency_pct", "duty",
-           "idle_ns", "vc_v", "source_uw", "load_uw", "harvester_uw", "coil_uw", "core_uw", "rectifier_uw",
+           "idle_ns", "ripple_pct", "vc_v", "source_uw", "load_uw", "harvester_uw", "coil_uw", "core_uw", "rectifier_uw",
            "switch_uw", "controller_uw", "driver_uw", "node_uw", "note"]
 
 
@@ -72,6 +72,18 @@ def sweep_input(task):
     return vin, rows, holding, failing
 
 
+def summary_row(corner, vin, rows, holding, failing):
+    """Highest load that holds, and the highest that also stays discontinuous."""
+    best = [row for row in rows if row["rload_ohms"] == holding]
+    fields = [corner, f"{vin:.2f}"]
+    fields += [f"{holding:.4g}", f"{best[0]['load_ma']:.4g}"] if best else ["", ""]
+    fields += [format_value(failing) if failing else "", f"{best[0]['efficiency_pct']:.4g}" if best else ""]
+    idle = [row for row in rows if row["holds"] and row.get("idle_ns", 0) > 0]
+    heaviest = min(idle, key=lambda row: row["rload_ohms"]) if idle else None
+    fields += [f"{heaviest['rload_ohms']:.4g}", f"{heaviest['load_ma']:.4g}"] if heaviest else ["", ""]
+    return ",".join(fields)
+
+
 def format_value(value):
     if isinstance(value, str):
         return '"' + value.replace('"', "'") + '"'
@@ -87,7 +99,9 @@ def header(corner, source, command):
         f"# corner: {corner}",
         f"# revision: {revision()}",
         f"# source: real-number model (model/lubro.sv), block parameters from {source}",
-        f"# a load holds when the mean output over cycles 150 to 200 after release is within {LIMIT_PCT:g}% of 1.8 V",
+        f"# a load holds when the mean output over cycles 150 to 200 after release is within {LIMIT_PCT:g}% of 1.8 V;",
+        "# idle_ns is the least time in a cycle with neither the switch nor the rectifier conducting, and 0 means",
+        "# continuous conduction, outside the conditions that the loop is specified for",
     ]
 
 
@@ -132,18 +146,14 @@ def main(argv=None):
     records = Path(arguments.records)
     records.mkdir(parents=True, exist_ok=True)
     summary = header("every corner below", "the model bench of each corner", command)
-    summary.append("corner,vin_v,highest_load_ohms,highest_load_ma,first_failing_ohms,efficiency_pct")
+    summary.append("corner,vin_v,highest_load_ohms,highest_load_ma,first_failing_ohms,efficiency_pct,"
+                   "highest_discontinuous_ohms,highest_discontinuous_ma")
     for index, corner in enumerate(corners):
         chunk = results[index * len(inputs):(index + 1) * len(inputs)]
         source = arguments.parameters.format(corner=corner)
         write_corner(records / f"sweep_{corner}.csv", corner, source, command, chunk)
         for vin, rows, holding, failing in chunk:
-            best = [row for row in rows if row["rload_ohms"] == holding]
-            if best:
-                summary.append(f"{corner},{vin:.2f},{holding:.4g},{best[0]['load_ma']:.4g},"
-                               f"{format_value(failing) if failing else ''},{best[0]['efficiency_pct']:.4g}")
-            else:
-                summary.append(f"{corner},{vin:.2f},,,{format_value(failing) if failing else ''},")
+            summary.append(summary_row(corner, vin, rows, holding, failing))
             print(f"{corner} {vin:.2f} V: highest load {holding} ohm, first failing {failing} ohm")
     (records / "highest_load.csv").write_text("\n".join(summary) + "\n")
     return 0

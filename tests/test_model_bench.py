@@ -47,7 +47,7 @@ def test_missing_figure_raises():
 def test_failed_measure_raises():
     text = log("driver_failed.log")
     assert any("gate_off" in line for line in model_bench.faults(text))
-    with pytest.raises(model_bench.BenchError, match="gate_off_delay_ns = failed"):
+    with pytest.raises(model_bench.BenchError, match="level_shift_gain = failed"):
         model_bench.figures(text, model_bench.PARAMETERS["driver"])
 
 

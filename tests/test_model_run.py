@@ -122,13 +122,14 @@ def test_ramp_top_is_slope_times_ramp_time(settled):
 
 
 def test_duty_follows_the_leading_edge_equation(settled):
-    # The switch turns on t_pwm + t_on after the ramp passes VC - V_S and off
-    # t_off after the next clock edge. The case has t_on = 5 ns against
+    # The switch turns on t_pwm + t_on after the ramp passes the shifted level
+    # and off t_off after the next clock edge. The case has t_on = 5 ns against
     # t_off = 25 ns, so swapped delays move the duty by 0.08.
     parameters, cycles, rows = settled
     slope = parameters["ramp_slope_v_per_us"] * 1e-3
     period = 1e3 / parameters["frequency_mhz"]
-    level = cycles["vc_v"][rows] - parameters["level_shift_v"]
+    reference = parameters["level_shift_vc_v"]
+    level = reference - parameters["level_shift_v"] + parameters["level_shift_gain"] * (cycles["vc_v"][rows] - reference)
     on_ns = (cycles["threshold_v"][rows] - level) / slope - parameters["pwm_delay_ns"] \
         - parameters["gate_on_delay_ns"] + parameters["gate_off_delay_ns"]
     assert cycles["duty"][rows] == pytest.approx(on_ns / period, abs=0.004)

@@ -49,8 +49,8 @@ rclk      clk_in    clk   1k
 ven       en_in     0  pwl(0 0 995n 0 1005n {rail})
 ren       en_in     en    1k
 
-* VC below the ramp floor, then mid range
-vvc       vc_in     0  pwl(0 0.3 5.99u 0.3 6.01u 1.28)
+* VC below the ramp floor, then mid range, then 0.2 V lower
+vvc       vc_in     0  pwl(0 0.3 5.99u 0.3 6.01u 1.28 10.99u 1.28 11.01u 1.08)
 rvc       vc_in     vc    10k
 
 * ---------------------------------------------------------------------------
@@ -58,7 +58,7 @@ rvc       vc_in     vc    10k
 * ---------------------------------------------------------------------------
 
 .save v(ramp) v(set) v(gate) v(clk) v(vc) v(xpwm.shift) v(xdrv.armed) i(vmeter_t)
-.tran 0.2n 10.6u
+.tran 0.2n 13.6u
 
 * blanking after the clock pulse, VC below the ramp floor
 .meas tran clk_end  when v(clk)='rail/2' fall=1 td=4.9u
@@ -69,6 +69,7 @@ rvc       vc_in     vc    10k
 .meas tran vc_mid   find v(vc) at=10.2u
 .meas tran level    find v(xpwm.shift) at=10.2u
 .meas tran level_shift_v param='vc_mid-level'
+.meas tran level_shift_vc_v param='vc_mid'
 .meas tran cross    when v(ramp)=v(xpwm.shift) rise=1 td=10.0u
 .meas tran set_on   when v(set)='rail/2' rise=1 td=10.0u
 .meas tran pwm_delay_ns param='(set_on-cross)/1n'
@@ -77,6 +78,12 @@ rvc       vc_in     vc    10k
 .meas tran clk_on   when v(clk)='rail/2' rise=1 td=10.0u
 .meas tran gate_off when v(gate)='rail/2' fall=1 td=10.0u
 .meas tran gate_off_delay_ns param='(gate_off-clk_on)/1n'
+
+* The follower's body effect gives the shifted level less than unit gain
+* from VC, which scales the modulator gain of the loop.
+.meas tran vc_low    find v(vc) at=13.2u
+.meas tran level_low find v(xpwm.shift) at=13.2u
+.meas tran level_shift_gain param='(level-level_low)/(vc_mid-vc_low)'
 
 * charge drawn from the driver rail over that cycle
 .meas tran drive_current avg i(vmeter_t) from=10u to=10.5u

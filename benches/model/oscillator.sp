@@ -66,10 +66,14 @@ meas tran pulse_start when v(clk)=$&level rise=8 td=4u
 meas tran pulse_end when v(clk)=$&level fall=1 from=$&pulse_start
 let clock_pulse_ns = (pulse_end - pulse_start)*1e9
 
-* ramp slope on the rise that follows that pulse
-meas tran ramp_low when v(ramp)=0.1 rise=1 td=$&pulse_end
-meas tran ramp_high when v(ramp)=0.4 rise=1 td=$&pulse_end
-let ramp_slope_v_per_us = 0.3/(ramp_high - ramp_low)/1e6
+* ramp slope on the rise that follows that pulse, between 20% and 70% of
+* its peak, so that a ramp of any height is measured on its straight part
+meas tran ramp_peak max v(ramp) from=$&first_edge to=$&last_edge
+let slope_low = 0.2*ramp_peak
+let slope_high = 0.7*ramp_peak
+meas tran ramp_low when v(ramp)=$&slope_low rise=1 td=$&pulse_end
+meas tran ramp_high when v(ramp)=$&slope_high rise=1 td=$&pulse_end
+let ramp_slope_v_per_us = (slope_high - slope_low)/(ramp_high - ramp_low)/1e6
 
 print frequency_mhz ramp_slope_v_per_us clock_pulse_ns
 .endc
