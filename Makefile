@@ -66,7 +66,7 @@ records: setup layout
 
 # curves of the datasheet from the records and the last runs
 plots: setup
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --parameters $(subst {corner},tt,$(MODEL_PARAMETERS))
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -455,3 +455,49 @@ fast (1.71 to 2.48 MHz, 0.8% below the upper limit at fast_hot, 1.6 V), so a run
 The oscillator's reset pulse is 11 to 22 ns on the extracted netlist against 4 to 7 ns on the
 schematic, because the gain node rises through a 1 uA pull-up into about 12 fF of routing. It
 shortens the longest on-time a little and is covered by the loop rows.
+
+7 Model
+-------
+
+The real-number model was built against the model bench's parameters and the transistor runs at
+tt, 0.5 V. The failures met on the way are listed with their causes and fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - model loop gain
+     - The model's abs(T) was about 2 dB above the transistors' at 10 and 20 kHz with the same
+       phase. The level shift was modelled as VC - V_S, but the NMOS follower passes VC with a
+       gain of 0.77 to 0.78 because of its body effect, which scales the modulator gain.
+     - The driver deck measures V_S at two VC levels, and the model takes
+       VC_0 - V_S + g (VC - VC_0). The model now lies within 0.4 dB of the transistors.
+   * - model loop gain
+     - With five to eight tones a run, the second-order products of the modulator fell on other
+       tones (20 - 10 kHz on 10 kHz) and moved abs(T) at 10 kHz by 3 dB.
+     - One tone a run across frequency. The four-tone set of the transistor run is kept for the
+       like-for-like comparison, where the model shows 0.1 to 0.3 dB from the products.
+   * - model loop gain
+     - The first windows began at 125 us, while the output still rose on the R1 C1 tail, which
+       leaked into the lowest tones.
+     - The model's windows start at 300 us.
+   * - amplifier deck
+     - The tail current taken at 0.1 V of overdrive was 1.54 uA of 1.75 uA at tt, because the
+       weak-inversion pair is not fully steered there.
+     - The deck steps the input by 0.3 V.
+   * - oscillator deck
+     - With the threshold resistor halved (the planted fault), the ramp never reached the 0.4 V
+       level of the slope measure, and the model bench stopped without printing the frequency.
+     - The slope is taken between 20% and 70% of the ramp's peak.
+   * - model sweep
+     - The first sweep was stopped, because the model's sources changed while it ran and each
+       input compiles them anew.
+     - The sweep was run again from the start on the final sources.
+   * - model efficiency
+     - The model gives 1.4 to 1.5 points less efficiency than the transistors, because backward
+       Euler at a 1 ns step damps the switch-node charge at each switch edge and in the ring.
+     - Kept and stated. The settled output, duty, VC and idle time are not affected (section 10
+       of the datasheet).

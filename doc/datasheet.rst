@@ -1,0 +1,769 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  LUBRO boost controller datasheet
+.. ---------------------------------------------------------------------------
+
+LUBRO boost controller for thermoelectric harvesters
+====================================================
+
+1 Description
+-------------
+
+LUBRO is a voltage-mode PWM controller for a discontinuous-conduction boost converter on IHP
+SG13G2. It holds a 1.8 V storage rail from a thermoelectric harvester of 0.35 to 0.65 V
+open-circuit voltage, switches at 2 MHz and draws 10.8 uA at typical. An error amplifier compares
+the divided rail with a 1.2 V reference and moves the level that the oscillator's ramp is compared
+against, so the switch on-time follows the input, the load and the silicon. Every device is
+sg13_hv, every block runs from the output rail, and nothing is trimmed.
+
+The coil, rectifier, storage capacitor, harvester and load are external. Their values in this
+datasheet are those of the bench (section 9). A pre-charge of the rail to 1.75 V stands in for
+cold start, which LUBRO does not contain.
+
+A real-number SystemVerilog model of the controller and the bench power stage (section 10) takes
+its parameters from block simulations at each corner and matches the transistors' settled output
+within 0.005%.
+
+2 Block diagram
+---------------
+
+The leading edge of each switch pulse is set when the ramp rises past VC less the level shift
+V_S, and the clock ends the pulse, so the duty is D = 1 - (VC - V_S) / V_H. The gate driver blanks
+the set input for about 64 ns after each clock, which bounds the duty near 0.84.
+
+::
+
+    harvester --5R--+--L 22uH--+-- SW --|>|--+-- VOUT 1.8 V, 100 nF, 10 kohm + 180 uA step
+                                |              |
+                       power_switch      feedback_divider (rhigh, 2/3)
+                                |              | FB
+                           gate_driver   error_amplifier <-- VREF 1.2 V, EN
+                        (latch, taper)         | VC
+                             ^    ^            v
+                        clk  |    +--set-- pwm_comparator <-- ramp
+                             +--------------------------- oscillator
+                        bias_reference --> ibias_osc, _pwm, _ea, _drv
+
+The blocks are listed in the next table with their supply-current budgets at typical on the 1.8 V
+rail. The whole controller measures 10.81 uA against the 12.6 uA that the budgets add up to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Block
+     - Function
+     - Budget
+   * - bias_reference
+     - Beta multiplier with an rppd resistor and a start-up leg, four 0.5 uA outputs
+     - 3.1 uA
+   * - oscillator
+     - cmim ramp from a mirrored current, NMOS reset, PMOS-input comparator against V_H = I R_th
+     - 4.0 uA
+   * - pwm_comparator
+     - PMOS-input comparator of the ramp against VC shifted down by an NMOS follower
+     - 2.5 uA
+   * - error_amplifier
+     - Five-transistor OTA with R1 C1 C2 to ground, EN switch that holds VC at the rail
+     - 1.7 uA
+   * - feedback_divider
+     - rhigh string of 1.8 Mohm, ratio 2/3, common centroid with dummies
+     - 1.0 uA
+   * - gate_driver
+     - Latch set by the comparator and reset by the clock, set blanking, tapered driver on vdrv
+     - 0.3 uA
+   * - power_switch
+     - sg13_hv_nmos, 600 um by 0.45 um in 60 fingers, 3.3 to 4.9 ohm
+     - none
+
+3 Pins
+------
+
+The top cell lubro has six pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vout
+     - supply
+     - Output rail and controller supply. The feedback divider's top is on this pin.
+   * - vdrv
+     - supply
+     - Supply of the driver taper. Tie to vout. It is separate so that gate charge can be measured.
+   * - sw
+     - power
+     - Drain of the power switch, to the coil and the rectifier's anode
+   * - vref
+     - analog in
+     - 1.2 V reference, drawn through 1 kohm on the bench. It enters the error amplifier only.
+   * - en
+     - digital in
+     - High enables switching. Low holds the switch off and VC and C1 at the rail.
+   * - vss
+     - ground
+     - Ground of every block and the switch source
+
+4 Operating conditions
+----------------------
+
+Every figure in this datasheet holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Harvester open-circuit voltage (V)
+     - 0.35
+     - 0.5
+     - 0.65
+   * - Harvester source resistance (ohm)
+     -
+     - 5
+     -
+   * - Output rail, regulated (V)
+     -
+     - 1.8
+     -
+   * - Block supply while tested alone (V)
+     - 1.6
+     - 1.8
+     - 2.0
+   * - Junction temperature (C)
+     - -40
+     - 27
+     - 105
+   * - Load (the specified cases)
+     - 10 kohm
+     -
+     - 10 kohm and 180 uA
+
+The corners are tt at 27 C and 1.8 V, slow_cold (ss, wcs passives, -40 C, 1.6 V) and fast_hot
+(ff, bcs passives, 105 C, 2.0 V). The closed loop regulates its own rail, so its corners differ in
+process and temperature only.
+
+5 Electrical characteristics
+----------------------------
+
+The table gives the least, typical (tt) and greatest figure of each row of the specification
+over the corners and inputs of that row. Every figure comes from `signoff run
+signoff/lubro.toml` or, where the block is named, from `signoff run signoff/NAME.toml`. The five
+core blocks are simulated from their extracted layouts and the gate driver and power switch from
+their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 13 24
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Run and source
+   * - Output error, every corner, 0.35 and 0.65 V (%)
+     - -0.028
+     - +0.028
+     - +0.110
+     - within 4
+     - loop, extracted core
+   * - Output error, typical, 0.35 and 0.65 V (%)
+     - -0.003
+     -
+     - +0.028
+     - within 2
+     - loop at tt, extracted core
+   * - Output error, typical, 0.5 V (%)
+     -
+     - -0.008
+     -
+     -
+     - `make` (loop at tt), extracted core
+   * - Amplifier offset and divider mismatch, 3 sigma (mV)
+     -
+     - 6.45
+     -
+     - at most 10
+     - offset, extracted amplifier and divider
+   * - Amplifier offset alone, 3 sigma (mV)
+     -
+     - 6.02
+     -
+     - at most 10
+     - error_amplifier configuration, extracted
+   * - Divider ratio error, 3 sigma (mV at the input)
+     -
+     - 3.10
+     -
+     - at most 10
+     - feedback_divider configuration, extracted
+   * - Oscillator frequency, every rail 1.6 to 2.0 V (MHz)
+     - 1.603
+     - 1.921
+     - 2.318
+     - 1.5 to 2.5
+     - oscillator, extracted core
+   * - Start-up, first full-swing clock after a 5 us ramp (us)
+     - 5.01
+     - 5.37
+     - 6.01
+     - at most 20
+     - startup, extracted core
+   * - Controller current, divider included, gate charge excluded (uA)
+     -
+     - 10.81
+     -
+     - at most 16
+     - quiescent at tt, extracted core
+   * - Load-step droop, 180 to 360 uA at 0.5 V (%)
+     - 0.42
+     - 0.50
+     - 0.62
+     - under 3
+     - loadstep, extracted core
+   * - Load-step recovery into 2% (us)
+     - 0
+     - 0
+     - 0
+     - at most 50
+     - loadstep, extracted core
+   * - Cycle-mean ripple after recovery (%)
+     - 0.43
+     - 0.43
+     - 0.52
+     - under 1
+     - loadstep, extracted core
+   * - Phase margin, step estimate, 0.35 and 0.65 V (deg)
+     - 67.8
+     - 76.3
+     - 76.3
+     - at least 45
+     - loop, extracted core
+   * - Phase margin, step estimate, 360 uA (deg)
+     - 69.1
+     - 76.3
+     - 76.3
+     - at least 45
+     - loadstep, extracted core
+   * - Model against transistors, settled output at 0.5 V (%)
+     - +0.002
+     - +0.004
+     - +0.004
+     - within 1
+     - model, model and extracted core
+   * - Efficiency at 0.5 V into 10 kohm (%), stretch row
+     -
+     - 62.1
+     -
+     - at least 60
+     - loop at tt, extracted core
+
+A step estimate of 76.3 degrees means that the response did not ring, so it is a lower bound.
+The loop gain measured by tones (section 8) gives 65.8 degrees at typical and 0.5 V.
+
+The project adds the rows below for faults found in the design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 13 24
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Run and source
+   * - Release overshoot above 1.8 V at tt (%)
+     - 0.061
+     -
+     - 0.069
+     - at most 2
+     - loop at tt, extracted core
+   * - Highest duty, VC below the ramp floor
+     - 0.798
+     - 0.844
+     - 0.873
+     - 0.75 to 0.92
+     - driver, extracted comparator, schematic driver
+   * - Frequency taken by the model, 1.8 V rail (MHz)
+     - 1.610
+     - 1.921
+     - 2.317
+     - 1.5 to 2.5
+     - model, extracted core
+
+Each drawn block has its own configuration with zero DRC errors, an LVS match and one row on the
+extracted netlist, given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Block
+     - Row
+     - Limit
+     - Figure
+     - Area (um2)
+   * - bias_reference
+     - start-up of the reference current (us)
+     - at most 20
+     - 5.51 to 6.49
+     - 7,651
+   * - oscillator
+     - frequency (MHz)
+     - 1.5 to 2.5
+     - 1.61 to 2.32
+     - 26,607
+   * - pwm_comparator
+     - delay into the gate driver (ns)
+     - at most 20
+     - 12.3 to 14.2
+     - 14,614
+   * - error_amplifier
+     - input offset, 3 sigma (mV)
+     - at most 10
+     - 6.02
+     - 53,139
+   * - feedback_divider
+     - ratio error at the input, 3 sigma (mV)
+     - at most 10
+     - 3.10
+     - 4,055
+
+6 Typical performance curves
+----------------------------
+
+Every curve is made by doc/plots.py (`make plots`) from the records in doc/records and the run
+folders named in each caption. Transistor curves are from the extracted core at tt unless the
+caption says otherwise.
+
+.. figure:: figures/startup_release.png
+
+   Output and VC from the pre-charge through the release at 25 us, 0.5 V input, 10 kohm. Transistors
+   from the loop bench at tt (`make`), model from model/lubro.sv with the tt parameters of the
+   model bench.
+
+.. figure:: figures/load_step.png
+
+   Cycle-mean output at the 180 to 360 uA load step, 0.5 V input. Transistors from the loadstep
+   bench at tt (`signoff run signoff/lubro.toml`), model with the same step.
+
+.. figure:: figures/output_input.png
+
+   Settled output error against input at 10 kohm. Model at each corner from `make sweep`
+   (doc/records/sweep_CORNER.csv), transistor points from the loop bench at tt and from the 0.45 V
+   record (`make records`).
+
+.. figure:: figures/efficiency_input.png
+
+   Efficiency against input at 10 kohm, from the same runs as the figure above.
+
+.. figure:: figures/highest_load.png
+
+   Highest load current that keeps the output within 4% against input, model, `make sweep`
+   (doc/records/highest_load.csv).
+
+.. figure:: figures/loop_gain.png
+
+   Loop gain at tt, 0.5 V, 10 kohm, from tones on the reference. Model from `make stability`
+   (doc/records/loop_gain_model.csv), transistors from `make records`
+   (doc/records/loop_gain_transistors.csv).
+
+.. figure:: figures/frequency_temperature.png
+
+   Oscillator frequency against temperature on a 1.8 V rail, extracted oscillator with its real
+   loads, from `signoff sim corners/temperature.toml oscillator` (doc/records/frequency_temperature.csv).
+
+7 Efficiency and losses
+-----------------------
+
+The loss breakdown below is taken from the transistor loop at tt, 0.5 V and 10 kohm over cycles
+150 to 200 after release (benches/losses.sp, `make records`, doc/records/losses_transistors.csv).
+The model's breakdown at the same point is given beside it (model bench at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - Transistors (uW)
+     - Share of source
+     - Model (uW)
+   * - Power from the open-circuit harvester
+     - 521.4
+     - 100%
+     - 533.9
+   * - Harvester resistance, 5 ohm
+     - 15.0
+     - 2.9%
+     - 15.5
+   * - Coil resistance, 0.5 ohm
+     - 1.5
+     - 0.3%
+     - 1.5
+   * - Core loss, 5.53 kohm
+     - 68.7
+     - 13.2%
+     - 69.2
+   * - Rectifier
+     - 65.2
+     - 12.5%
+     - 65.0
+   * - Switch, conduction and turn-on charge
+     - 11.3
+     - 2.2%
+     - 10.3
+   * - Gate charge and driver
+     - 7.6
+     - 1.5%
+     - 8.3
+   * - Controller and divider
+     - 20.7
+     - 4.0%
+     - 19.4
+   * - Rise of the stored energy
+     - 7.5
+     - 1.4%
+     - 7.2
+   * - Switch node, not assigned
+     - 0.0
+     - 0.0%
+     - 13.3
+   * - Load, 10 kohm
+     - 324.0
+     - 62.1%
+     - 324.0
+
+The efficiency is 62.1% on transistors and 60.7% on the model. The model loses 13 uW that the
+transistors do not, because its backward-Euler step damps the switch-node charge at every switch
+edge and in the ring after the rectifier stops. The core loss is as large as the rectifier loss,
+because the 5.53 kohm across the coil sees about 1.3 V while the rectifier conducts. The
+controller draws 11.5 uA in the loop against 10.8 uA in the quiescent bench, because its
+comparators switch every cycle.
+
+8 Loop stability
+----------------
+
+The loop gain was measured at tt, 0.5 V and 10 kohm by adding small tones to the reference. The
+reference enters where the feedback does, so fb over vref is T / (1 + T). The transistor run
+(benches/loopgain.sp) carries four 2 mV tones and is analysed over 125 to 325 us. The model was
+run with one 1 mV tone a run from 1 to 140 kHz, and once with the transistor run's four tones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Tone
+     - Transistors abs(T) (dB)
+     - Transistors phase (deg)
+     - Model abs(T) (dB)
+     - Model phase (deg)
+   * - 10 kHz
+     - 9.21
+     - -120.6
+     - 8.89
+     - -121.6
+   * - 20 kHz
+     - 2.24
+     - -113.6
+     - 2.05
+     - -111.6
+   * - 40 kHz
+     - -4.46
+     - -115.3
+     - -4.40
+     - -110.6
+   * - 80 kHz
+     - -11.75
+     - -134.6
+     - -11.35
+     - -123.8
+
+The transistors cross over at 25.2 kHz with a phase margin of 65.8 degrees. The model's
+single-tone sweep crosses over at 23.9 kHz with 68.3 degrees. The model lacks a few degrees of
+lag above 40 kHz, which the comparator and amplifier output poles add on transistors. With several
+tones, second-order products of the modulator fall on other tones. On the model this moves abs(T)
+by 0.1 to 0.3 dB near 10 kHz for the four-tone set, which is why the model's sweep uses one tone a
+run. The loop is second order below crossover (the converter's pole near 320 Hz and the R1 C1
+zero near 6 kHz), and the C2 pole near 190 kHz sets the lag above it.
+
+9 Application information
+-------------------------
+
+Coil
+   The design assumes 22 uH with 0.5 ohm and a Q of 20 at 2 MHz (5.53 kohm of parallel core loss).
+   A lower core loss raises the efficiency directly, since it is the largest loss. A smaller
+   inductance raises the peak current and the rectifier loss, and at 0.35 V shortens the idle time
+   toward continuous conduction, where the loop was not designed to run.
+
+Rectifier
+   The bench Schottky has 0.3 V at 1 mA at 27 C and a series resistance of 1 ohm. The rectifier
+   loss scales with its forward drop at the 40 mA peak. A junction capacitance above a few pF
+   adds switch-node charge that the switch dumps at every turn-on.
+
+Storage capacitor
+   100 nF sets the converter's pole and the load-step droop (0.62% at most for 180 uA). A larger
+   capacitor lowers the droop and the loop crossover in proportion, and the phase margin rises.
+   A smaller one raises the crossover in proportion, toward the C2 pole, and needs its own
+   loop-gain measurement.
+
+Harvester and input
+   The specified cases (0.35 to 0.65 V, 10 kohm with or without the 180 uA sink) are all
+   discontinuous. Heavier loads are given by the model's sweep in the table below, at tt. The
+   output holds 4% down to the first load given, but beyond the heaviest discontinuous load the
+   loop, which is compensated for discontinuous conduction, can break into a limit cycle. At
+   0.65 V and tt the cycle-mean ripple rises from 0.4% at 1.5 kohm to 1.7% at 1.2 kohm and 9% at
+   390 ohm. At 0.35 V the duty reaches the blanking limit first, and the ripple stays below 0.6%.
+   Loads beyond the heaviest discontinuous one are not recommended. At 0.30 V, below the
+   specified range, the duty reaches the blanking limit in part of the cycles even at 10 kohm,
+   and the model shows a slow limit cycle with 0.7% ripple and 49% efficiency at tt.
+
+The next table gives the heaviest load at tt that holds the output within 4% and the heaviest
+that also stays discontinuous, from doc/records/highest_load.csv (`make sweep`, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Input (V)
+     - Holds 4% (kohm)
+     - Holds 4% (mA)
+     - Discontinuous (kohm)
+     - Discontinuous (mA)
+   * - 0.30
+     - 6.14
+     - 0.28
+     - 6.14
+     - 0.28
+   * - 0.35
+     - 2.90
+     - 0.60
+     - 4.7
+     - 0.38
+   * - 0.40
+     - 1.30
+     - 1.34
+     - 3.9
+     - 0.46
+   * - 0.45
+     - 0.82
+     - 2.12
+     - 3.3
+     - 0.54
+   * - 0.50
+     - 0.59
+     - 2.95
+     - 2.7
+     - 0.67
+   * - 0.55
+     - 0.47
+     - 3.71
+     - 2.2
+     - 0.82
+   * - 0.60
+     - 0.38
+     - 4.55
+     - 1.8
+     - 1.00
+   * - 0.65
+     - 0.33
+     - 5.31
+     - 1.5
+     - 1.20
+   * - 0.70
+     - 0.28
+     - 6.15
+     - 1.5
+     - 1.20
+
+Over the corners the heaviest discontinuous load at 0.35 V lies between 3.9 kohm (slow_cold) and
+5.6 kohm (fast_hot), and at 0.65 V between 1.5 and 1.8 kohm. The load steps of the sweep are the
+E12 values, so the discontinuous column is resolved to one E12 step.
+
+Enable and start-up
+   EN low holds the switch off and VC and C1 at the rail, so the release starts at zero duty
+   and the first cycles pull VC down without overshoot (0.07% at most at tt). The clock runs
+   within 6.5 us of a 5 us rail ramp at every corner, before the release.
+
+10 Real-number model
+--------------------
+
+model/lubro.sv holds the controller (oscillator, PWM comparator, gate driver with blanking, error
+amplifier, divider and supply current) and the bench's boost stage, and model/bench.sv runs it in
+Icarus Verilog with its parameters on the command line. Each block is written as its equations.
+
+- The ramp rises at its slope S from each clock's end and the clock pulses for t_p when it
+  reaches V_H = S (1/f - t_p).
+- The PWM comparator sets t_d after the ramp passes VC_0 - V_S + g (VC - VC_0), where g is the
+  follower's gain.
+- The latch is reset by the clock, takes set only after the blanking time, and the switch follows
+  it after the driver's delays.
+- The amplifier gives i = I_max tanh(gm (fb - vref - V_os) / I_max) - (VC - V_bal) / R_out into
+  C2 and R1 C1.
+- The stage integrates the coil current and the switch node by backward Euler with a Newton step
+  on the Schottky's junction voltage, at every 1 ns tick and at every switch edge.
+
+The parameters are measured at each corner by the model bench (the decks in benches/model, driven by
+measure/model_bench.py) on the same extracted netlists that the transistor runs use, on a 1.8 V
+rail. The next table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - frequency_mhz
+     - 1.921
+     - 1.610
+     - 2.317
+   * - ramp_slope_v_per_us
+     - 1.175
+     - 0.777
+     - 1.785
+   * - clock_pulse_ns
+     - 14.6
+     - 19.1
+     - 11.5
+   * - pwm_delay_ns
+     - 13.2
+     - 13.9
+     - 12.3
+   * - level_shift_v (at VC 1.28 V)
+     - 0.836
+     - 0.884
+     - 0.780
+   * - level_shift_gain
+     - 0.783
+     - 0.771
+     - 0.784
+   * - blanking_ns
+     - 63.6
+     - 90.8
+     - 45.5
+   * - gate_on_delay_ns, gate_off_delay_ns
+     - 2.1, 3.0
+     - 1.9, 3.1
+     - 2.2, 3.1
+   * - gate_charge_pc
+     - 2.39
+     - 2.26
+     - 2.55
+   * - switch_ohms
+     - 4.03
+     - 3.35
+     - 4.90
+   * - amplifier_gm_us
+     - 23.6
+     - 21.4
+     - 26.1
+   * - amplifier_rout_mohm (gain)
+     - 21.3 (54.0 dB)
+     - 24.4 (54.4 dB)
+     - 17.8 (53.4 dB)
+   * - amplifier_offset_mv (systematic, at VC 1.3 V)
+     - 0.72
+     - 0.85
+     - 0.59
+   * - amplifier_current_ua
+     - 1.75
+     - 1.25
+     - 2.43
+   * - r1_kohm, c1_pf, c2_pf
+     - 718, 37.0, 1.17
+     - 780, 40.6, 1.27
+     - 658, 33.3, 1.07
+   * - divider_ratio
+     - 0.66666
+     - 0.66666
+     - 0.66666
+   * - supply_current_ua
+     - 10.81
+     - 7.76
+     - 15.22
+
+The model matches the transistors as the next table shows, at 0.5 V and 10 kohm over cycles 150
+to 200 after release (`make model`, then `python3 model/compare.py --runs
+build/signoff/model/spec/model`, doc/records/model_agreement.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Settled output, transistors (V)
+     - Settled output, model (V)
+     - Efficiency, transistors and model (%)
+     - VC, transistors and model (V)
+   * - tt
+     - 1.79986
+     - 1.79993
+     - 62.1, 60.7
+     - 1.150, 1.156
+   * - slow_cold
+     - 1.79952
+     - 1.79960
+     - 60.9, 59.5
+     - 1.134, 1.139
+   * - fast_hot
+     - 1.80061
+     - 1.80064
+     - 63.1, 61.6
+     - 1.163, 1.167
+
+At 0.45 V, an input that no CI row uses, the transistor loop settles at 1.79989 V and the model at
+1.79995 V (doc/records/model_045.csv). One model run of 130 us takes about 7 s.
+
+To run the model, measure the parameters first and then call the runner:
+
+.. code-block:: sh
+
+   make model                                    # parameters at every corner
+   python3 model/run.py --parameters build/signoff/model/spec/model/tt_vin_0.5/parameters.json \
+       --vin 0.5 --rload 10e3 --out build/model_run
+
+The runner prints the settled output, efficiency, duty, VC, least idle time and every loss over
+cycles 150 to 200 after release, and writes one line a clock cycle to cycles.csv. `--sink-ua`
+and `--sink-us` add the switched sink. The model covers the discontinuous and continuous modes
+of the stage, but its amplifier has no output-swing limit other than the rails, and its switch has
+no edge time.
+
+11 Records
+----------
+
+The records in doc/records are generated by the commands below and carry the command, corner,
+revision and source in their first lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 34 30
+
+   * - Record
+     - Command
+     - Source
+   * - sweep_CORNER.csv, highest_load.csv
+     - `make sweep`
+     - model
+   * - loop_gain_model.csv
+     - `make stability`
+     - model
+   * - loop_gain_transistors.csv, losses_transistors.csv, loop_045_transistors.csv
+     - `make records`
+     - transistors, extracted core
+   * - model_agreement.csv
+     - `python3 model/compare.py`
+     - model and transistors
+   * - model_045.csv
+     - `python3 model/check_input.py`
+     - model and transistors
+   * - frequency_temperature.csv
+     - `python3 doc/temperature_record.py`
+     - transistors, extracted oscillator

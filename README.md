@@ -44,7 +44,7 @@ that `make test` and `.ci/run` make.
 | load_step_ripple | under 1% | 0.52% | fast_hot | loadstep | extracted core | met |
 | loop_phase_margin | at least 45 deg | 67.8 deg (estimate) | slow_cold, 0.65 V | loop | extracted core | met |
 | load_step_phase_margin | at least 45 deg | 69.1 deg (estimate) | slow_cold | loadstep | extracted core | met |
-| model_agreement | within 1% | no figure | | model | | open: the model is not built |
+| model_agreement | within 1% | +0.004% | slow_cold, 0.5 V | model | model and extracted core | met |
 | efficiency (stretch) | at least 60% | 62.1% | tt, 0.5 V | loop | extracted core | met |
 
 The phase margins are estimates from the cycle-mean output after a load step on the transistor
@@ -59,6 +59,12 @@ The project's own rows hold cases of the design review.
 |---|---|---|---|---|---|
 | release_overshoot | at most 2% above 1.8 V | +0.07% | tt, 0.65 V | loop | extracted core |
 | driver_max_duty | 0.75 to 0.92 | 0.80 to 0.87 | slow_cold, fast_hot | driver | extracted comparator, schematic driver |
+| model_frequency | 1.5 to 2.5 MHz | 1.61 to 2.32 MHz | slow_cold, fast_hot | model | extracted core, taken by the model |
+
+The model bench measures the real-number model's parameters on the blocks of each corner, runs the
+model and the transistor loop at 0.5 V, and compares their settled output (model_agreement). The
+planted fault threshold_resistor_halved fails model_frequency, so a circuit fault moves a figure
+that the model takes.
 
 Each drawn block also has a configuration of its own, which requires zero DRC errors, an LVS
 match and its row on the extracted netlist at every corner. The figures come from `signoff run
@@ -88,6 +94,17 @@ The closed loop was also run once outside CI at the crossings of the specificati
 at every crossing, and the least idle time, 31 ns at ff, -40 C, 0.35 V, keeps the converter
 discontinuous. The design notes (section 5) give every crossing figure and its command.
 
+The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest figure, the
+typical curves, the loss breakdown, the loop gain and the model. Its main curves are below, made by
+`make plots` (doc/plots.py). The first two come from the loop and loadstep benches at tt on the
+extracted core with the model overlaid, the last two from the model's sweeps (`make sweep`) and
+tones on the reference (`make stability`, `make records`).
+
+| | |
+|---|---|
+| ![start-up and release](doc/figures/startup_release.png) | ![load step](doc/figures/load_step.png) |
+| ![efficiency against input](doc/figures/efficiency_input.png) | ![loop gain](doc/figures/loop_gain.png) |
+
 ## 3 Use
 
 Two commands do everything on a fresh machine with the PDK and the tools below.
@@ -101,6 +118,20 @@ Two commands do everything on a fresh machine with the PDK and the tools below.
 `make crossings` repeats the crossing runs outside CI, and `make pictures` redraws the layout
 pictures in `doc/figures` with `doc/layouts.py`.
 
+The model and the records are made outside CI by the targets below. Each record in `doc/records`
+names the command, corner and revision that made it.
+
+| command | what it does |
+|---|---|
+| `make model` | the model bench at every corner, which leaves the model's parameters in `build/signoff/model` (about 10 minutes) |
+| `make sweep MODEL_RUNS=build/signoff/model` | the model over the input from 0.30 to 0.70 V and the load from 10 kohm down to the highest that holds 4%, at every corner (about 10 minutes) |
+| `make stability MODEL_RUNS=build/signoff/model` | the model's loop gain at typical from tones on the reference |
+| `make records` | the transistor loop gain, loss breakdown and 0.45 V loop at typical on the extracted core (about 20 minutes) |
+| `make plots` | the datasheet's curves from the records and the last runs |
+
+Without `MODEL_RUNS` the sweeps take the parameters that the last `make test` measured.
+`python3 model/run.py --parameters FILE --vin 0.5 --out DIR` runs the model once.
+
 The project needs these tools on the machine:
 
 | tool | use |
@@ -110,7 +141,8 @@ The project needs these tools on the machine:
 | KLayout with the kit's PCells | drawing the core (`layout/draw.py`) |
 | Magic and Netgen | extraction and LVS inside signoff |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models |
-| Python 3 with NumPy, SciPy and pytest | the measurement scripts and their tests (`requirements.txt`) |
+| Icarus Verilog (iverilog, vvp) with SystemVerilog real ports | the real-number model |
+| Python 3 with NumPy, SciPy, Matplotlib and pytest | the measurement scripts, their tests and the plots (`requirements.txt`) |
 
 ## 4 Repository
 
@@ -118,12 +150,13 @@ The project needs these tools on the machine:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top cell `lubro.spice` that only wires them |
 | `benches/` | ngspice testbenches and the bench power stage |
-| `measure/` | cycle means, windows and the phase-margin estimate of the closed-loop benches |
+| `measure/` | cycle means, windows and the phase-margin estimate of the closed-loop benches, the model bench, loop gain by tones and the loss breakdown |
+| `model/` | the real-number SystemVerilog model (`lubro.sv`), its testbench, its runner and its sweeps |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
 | `layout/` | `draw.py`, the KLayout script that draws the five core blocks into `build/gds` |
 | `signoff/` | one configuration for the whole controller and one for each drawn block, the locked limits, and the pending list |
-| `corners/` | the crossing corners, run outside CI |
-| `doc/` | the design review, the design notes and the layout pictures |
+| `corners/` | the crossing corners and the record and temperature runs, outside CI |
+| `doc/` | the datasheet, the design review, the design notes, the records and the figures with their scripts |
 
 ## 5 Open items
 
