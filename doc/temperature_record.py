@@ -8,11 +8,13 @@ import csv
 import math
 import re
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import records  # noqa: E402
 
 CONFIG = "corners/temperature.toml"
 CORNERS = ["tt_m40", "tt_0", "tt", "tt_60", "tt_85", "tt_105",
@@ -40,11 +42,9 @@ def signoff_command(runs=RUNS):
 
 def revision():
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RunError(f"git describe failed: {error}") from None
-    return result.stdout.strip()
+        return records.revision()
+    except records.RecordError as error:
+        raise RunError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------

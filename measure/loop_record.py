@@ -8,11 +8,13 @@ import csv
 import math
 import re
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import records  # noqa: E402
 
 LOOP_FIGURES = ("vout_error_pct", "late_error_pct", "release_peak_pct", "efficiency_pct", "ripple_pct",
                 "vc_window_v", "idle_ns", "window_start_us", "window_end_us", "phase_margin_deg")
@@ -29,11 +31,9 @@ class FigureError(Exception):
 
 def revision():
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise FigureError(f"git describe failed: {error}") from None
-    return result.stdout.strip()
+        return records.revision()
+    except records.RecordError as error:
+        raise FigureError(str(error)) from None
 
 
 def command_line(script, argv):

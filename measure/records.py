@@ -1,15 +1,28 @@
 # ---------------------------------------------------------------------------
-# records.py  read ngspice wrdata records
+# records.py  read ngspice wrdata records, tag written ones
 # ---------------------------------------------------------------------------
 
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 class RecordError(Exception):
     """A record that is missing, garbled or too short to measure."""
+
+
+def revision():
+    """Revision of the work tree, for the first lines of a record that the project writes."""
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"git describe failed: {error}") from None
+    return result.stdout.strip()
 
 
 def read_record(path, names):

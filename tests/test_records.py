@@ -30,3 +30,10 @@ def test_reads_named_columns():
 def test_bad_records_fail_with_a_reason(case, message):
     with pytest.raises(records.RecordError, match=message):
         records.read_record(CASES / case, NAMES)
+
+
+def test_revision_names_the_work_tree(monkeypatch, tmp_path):
+    assert records.revision()
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    with pytest.raises(records.RecordError, match="git describe failed"):
+        records.revision()
