@@ -444,8 +444,8 @@ The efficiency is 62.1% on transistors and 60.7% on the model. The model loses 1
 transistors do not, because its backward-Euler step damps the switch-node charge at every switch
 edge and in the ring after the rectifier stops. The core loss is as large as the rectifier loss,
 because the 5.53 kohm across the coil sees about 1.3 V while the rectifier conducts. The
-controller draws 11.5 uA in the loop against 10.8 uA in the quiescent bench, because its
-comparators switch every cycle.
+controller draws 11.5 uA from the rail in the loop against 10.8 uA in the quiescent bench. The
+difference was not analysed further.
 
 8 Loop stability
 ----------------
@@ -454,6 +454,7 @@ The loop gain was measured at tt, 0.5 V and 10 kohm by adding small tones to the
 reference enters where the feedback does, so fb over vref is T / (1 + T). The transistor run
 (benches/loopgain.sp) carries four 2 mV tones and is analysed over 125 to 325 us. The model was
 run with one 1 mV tone a run from 1 to 140 kHz, and once with the transistor run's four tones.
+The table compares the two at those four tones.
 
 .. list-table::
    :header-rows: 1
@@ -486,12 +487,14 @@ run with one 1 mV tone a run from 1 to 140 kHz, and once with the transistor run
      - -123.8
 
 The transistors cross over at 25.2 kHz with a phase margin of 65.8 degrees. The model's
-single-tone sweep crosses over at 23.9 kHz with 68.3 degrees. The model lacks a few degrees of
-lag above 40 kHz, which the comparator and amplifier output poles add on transistors. With several
+single-tone sweep crosses over at 23.9 kHz with 68.3 degrees. The transistors show 5 and 11
+degrees more lag than the model at 40 and 80 kHz. The model has no pole in the amplifier besides
+C2 and none in the comparator, so these are the first places to look. With several
 tones, second-order products of the modulator fall on other tones. On the model this moves abs(T)
 by 0.1 to 0.3 dB near 10 kHz for the four-tone set, which is why the model's sweep uses one tone a
-run. The loop is second order below crossover (the converter's pole near 320 Hz and the R1 C1
-zero near 6 kHz), and the C2 pole near 190 kHz sets the lag above it.
+run. Below crossover the loop has the amplifier's integrator, the converter's pole (about
+320 Hz by the averaged model of the design plan) and the R1 C1 zero near 6 kHz, and the C2 pole near
+190 kHz adds lag above it.
 
 9 Application information
 -------------------------
@@ -504,14 +507,16 @@ Coil
 
 Rectifier
    The bench Schottky has 0.3 V at 1 mA at 27 C and a series resistance of 1 ohm. The rectifier
-   loss scales with its forward drop at the 40 mA peak. A junction capacitance above a few pF
-   adds switch-node charge that the switch dumps at every turn-on.
+   loss scales with its forward drop at the coil's peak current, about 4.3 mA at 0.5 V and
+   10 kohm (model). A junction capacitance above a few pF adds switch-node charge that the
+   switch dumps at every turn-on.
 
 Storage capacitor
-   100 nF sets the converter's pole and the load-step droop (0.62% at most for 180 uA). A larger
-   capacitor lowers the droop and the loop crossover in proportion, and the phase margin rises.
-   A smaller one raises the crossover in proportion, toward the C2 pole, and needs its own
-   loop-gain measurement.
+   100 nF sets the converter's pole and the load-step droop (0.62% at most for 180 uA). Above
+   the pole the loop gain scales with 1/C, so a larger capacitor lowers the droop and the
+   crossover in proportion. The margin then falls toward the R1 C1 zero. Read from the model's
+   phase curve, 200 nF would cross over near 12 kHz with about 62 degrees and 50 nF near 48 kHz
+   with about 66 degrees. These two cases were estimated, not simulated.
 
 Harvester and input
    The specified cases (0.35 to 0.65 V, 10 kohm with or without the 180 uA sink) are all
@@ -686,8 +691,8 @@ rail. The next table gives them.
      - 0.66666
      - 0.66666
    * - supply_current_ua
-     - 10.81
-     - 7.76
+     - 10.83
+     - 7.77
      - 15.22
 
 The model matches the transistors as the next table shows, at 0.5 V and 10 kohm over cycles 150
@@ -736,7 +741,34 @@ and `--sink-us` add the switched sink. The model covers the discontinuous and co
 of the stage, but its amplifier has no output-swing limit other than the rails, and its switch has
 no edge time.
 
-11 Records
+11 Layout
+---------
+
+The five core blocks are drawn in KLayout from the kit's PCells by layout/draw.py (`make layout`),
+and the pictures are made by doc/layouts.py (`make pictures`) from that GDS. The input pair and the
+divider are in common centroid with dummies. The areas are given in section 5.
+
+.. figure:: figures/layout_bias_reference.png
+
+   bias_reference, drawn, 7,651 um2
+
+.. figure:: figures/layout_oscillator.png
+
+   oscillator, drawn, 26,607 um2
+
+.. figure:: figures/layout_pwm_comparator.png
+
+   pwm_comparator, drawn, 14,614 um2
+
+.. figure:: figures/layout_error_amplifier.png
+
+   error_amplifier, drawn, 53,139 um2
+
+.. figure:: figures/layout_feedback_divider.png
+
+   feedback_divider, drawn, 4,055 um2
+
+12 Records
 ----------
 
 The records in doc/records are generated by the commands below and carry the command, corner,

@@ -492,6 +492,14 @@ tt, 0.5 V. The failures met on the way are listed with their causes and fixes.
      - With the threshold resistor halved (the planted fault), the ramp never reached the 0.4 V
        level of the slope measure, and the model bench stopped without printing the frequency.
      - The slope is taken between 20% and 70% of the ramp's peak.
+   * - quiescent deck
+     - In the first whole CI run the planted threshold_resistor_halved fault was not caught,
+       because at slow_cold the model bench's quiescent deck found no operating point with the
+       fault in (timestep too small), so one of three runs gave no figure instead of a frequency
+       out of range.
+     - The deck starts from rest with both rails rising in 1 us, holds EN low until 5 us so that
+       C1 reaches the rail as the operating point left it, and takes the window 9 us after EN.
+       The supply current moves by 0.2% at most (10.83 against 10.81 uA at tt).
    * - model sweep
      - The first sweep was stopped, because the model's sources changed while it ran and each
        input compiles them anew.

@@ -42,13 +42,19 @@ names the bench, row or unit test that covers it, and says so where nothing cove
      - high
      - Stability rows cover only the specified cases. The datasheet takes the highest load from
        the model.
-     - Not covered yet: the model and its sweep are not built.
+     - `make sweep` runs the model over 0.30 to 0.70 V and down from 10 kohm at every corner
+       (doc/records/highest_load.csv). At 0.35 V the output holds 4% to 0.44 to 1.08 mA and stays
+       discontinuous to 0.32 to 0.44 mA over the corners, so 10 kohm with the sink (0.36 mA) is
+       at the edge of continuous conduction there. Datasheet section 9.
    * - R4
      - The AC stability bench put an averaged modulator between IP blocks.
      - medium
      - Phase margin is estimated from the overshoot of cycle means after a load step on the
        transistor loop.
      - Rows loop_phase_margin and load_step_phase_margin. Unit tests in tests/test_margin.py.
+       Outside CI, the loop gain by tones on the reference: 65.8 degrees at 25.2 kHz on the
+       transistors and 68.3 degrees at 23.9 kHz on the model at tt, 0.5 V (`make records`,
+       `make stability`).
    * - R5
      - The oscillator comparator lost its common mode at 105 C on a 1.6 V rail with V_H of 1.01 V.
      - medium

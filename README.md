@@ -162,3 +162,4 @@ The project needs these tools on the machine:
 
 `signoff/pending` lists every row that is not met and every part that is not built yet, each with
 its reason. CI prints it at the end of every run.
+At this revision every row is met and every part is built, so the list holds no item.
