@@ -93,11 +93,8 @@ class Table:
             if not text and empty:
                 values.append(math.nan)
                 continue
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
+            value = records.finite(text)
+            if value is None:
                 raise InputError(f"{self.path}:{line}: {column} is not a number: {text[:30]!r}")
             values.append(value)
         return np.array(values)

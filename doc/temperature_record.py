@@ -5,7 +5,6 @@
 
 import argparse
 import csv
-import math
 import re
 import shlex
 import sys
@@ -52,11 +51,8 @@ def revision():
 # ---------------------------------------------------------------------------
 
 def number(text, what, where):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
+    value = records.finite(text)
+    if value is None:
         raise RunError(f"{where}: {what} is not a number: {text[:30]}")
     return value
 

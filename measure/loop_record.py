@@ -5,14 +5,13 @@
 
 import argparse
 import csv
-import math
 import re
 import shlex
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import records  # noqa: E402
 
@@ -87,11 +86,8 @@ def read_figures(path, required=LOOP_FIGURES):
         if not match:
             raise FigureError(f"{path}:{number}: not a figure: {line.strip()[:60]}")
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = records.finite(text)
+        if value is None:
             raise FigureError(f"{path}:{number}: {name} is not a number: {text[:30]}")
         if name in figures:
             raise FigureError(f"{path}:{number}: {name} is printed twice")

@@ -25,6 +25,15 @@ def revision():
     return result.stdout.strip()
 
 
+def finite(text):
+    """The finite number that text spells, or None."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
 def read_record(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
     path = Path(path)

@@ -37,3 +37,9 @@ def test_revision_names_the_work_tree(monkeypatch, tmp_path):
     monkeypatch.setattr(records, "ROOT", tmp_path)
     with pytest.raises(records.RecordError, match="git describe failed"):
         records.revision()
+
+
+@pytest.mark.parametrize("text, value", [("1.5e-3", 1.5e-3), ("-2", -2.0), ("nan", None), ("inf", None),
+                                         ("1,5", None), ("", None)])
+def test_finite_numbers_only(text, value):
+    assert records.finite(text) == value
