@@ -73,14 +73,17 @@ def error_pct(value):
     return 100 * (value / NOMINAL - 1)
 
 
-def late_error_pct(run, before):
-    """Error of the mean over the last 20 whole cycles that end by the given time."""
+def late_span(run, before):
+    """Start and end of the last 20 whole cycles that end by the given time."""
     whole = run.ends <= before
     if np.count_nonzero(whole) < LATE_CYCLES:
         raise cycles.WindowError(f"fewer than {LATE_CYCLES} whole cycles end by {before * 1e6:.1f} us")
-    start = run.starts[whole][-LATE_CYCLES]
-    stop = run.ends[whole][-1]
-    return error_pct(cycles.mean(run.time, run.wave["vout"], start, stop))
+    return run.starts[whole][-LATE_CYCLES], run.ends[whole][-1]
+
+
+def late_error_pct(run, before):
+    """Error of the mean over the last 20 whole cycles that end by the given time."""
+    return error_pct(cycles.mean(run.time, run.wave["vout"], *late_span(run, before)))
 
 
 def loop_figures(run):
@@ -105,7 +108,7 @@ def loop_figures(run):
         "efficiency_pct": 100 * load_power / source_power,
         "ripple_pct": 100 * np.ptp(run.wave["vout"][inside]) / NOMINAL,
         "vc_window_v": cycles.mean(run.time, run.wave["vc"], start, stop),
-        "idle_ns": 1e9 * least_idle(run, start, stop),
+        "idle_ns": 1e9 * least_idle(run, run.release, run.edges[-1]),
         "window_start_us": 1e6 * start,
         "window_end_us": 1e6 * stop,
     }
@@ -125,12 +128,12 @@ def least_idle(run, start, stop):
 
 def loadstep_figures(run):
     step = run.step_time()
-    before = run.ends <= step
-    if not before.any():
+    if not (run.ends <= step).any():
         raise cycles.WindowError("no whole cycle precedes the load step")
-    settled = run.means[before][-1]
+    settled = cycles.mean(run.time, run.wave["vout"], *late_span(run, step))
     after = run.time >= step
-    droop = 100 * (settled - run.wave["vout"][after].min()) / NOMINAL
+    lowest = int(np.argmin(np.where(after, run.wave["vout"], np.inf)))
+    droop = 100 * (settled - run.wave["vout"][lowest]) / NOMINAL
 
     later = run.starts >= step
     outside = np.abs(error_pct(run.means)) > BAND_PCT
@@ -143,15 +146,20 @@ def loadstep_figures(run):
     figures = {"droop_pct": droop, "recovery_us": 1e6 * (recovered - step), "settled_v": settled,
                "late_error_pct": late_error_pct(run, run.time[-1])}
 
-    closing = recovered + RIPPLE_SPAN
+    # The ripple window opens after the droop's lowest point, so that the
+    # droop itself is not read as ripple when the output never left 2%.
+    opening = max(recovered, run.time[lowest])
+    closing = opening + RIPPLE_SPAN
     period = float(np.median(np.diff(run.edges)))
     if run.edges[-1] < closing - 2 * period:
-        raise cycles.WindowError(f"the record ends {1e6 * (run.edges[-1] - recovered):.1f} us after recovery, short of 50 us")
-    span = (run.starts >= recovered) & (run.ends <= closing)
+        raise cycles.WindowError(f"the record ends {1e6 * (run.edges[-1] - opening):.1f} us after the droop "
+                                 "and recovery, short of 50 us")
+    span = (run.starts >= opening) & (run.ends <= closing)
     if np.count_nonzero(span) < 2:
         raise cycles.WindowError("fewer than two whole cycles lie in the 50 us after recovery")
     figures["ripple_pct"] = 100 * np.ptp(run.means[span]) / NOMINAL
-    figures["idle_ns"] = 1e9 * least_idle(run, step, run.edges[-1])
+    figures["ripple_start_us"] = 1e6 * opening
+    figures["idle_ns"] = 1e9 * least_idle(run, run.release, run.edges[-1])
     figures["phase_margin_deg"] = margin.phase_margin(*run.step_response(step))
     return figures
 

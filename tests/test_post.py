@@ -85,17 +85,17 @@ def test_release_peak_is_the_highest_output_before_the_step(tmp_path, first, sec
     assert figures(record, tmp_path)["release_peak_pct"] == pytest.approx(1.5, abs=0.01)
 
 
-@pytest.mark.parametrize("late", [False, True])
-def test_least_idle_time_is_the_shortest_cycle(tmp_path, late):
+@pytest.mark.parametrize("short", [5, 190, 260])
+def test_least_idle_time_is_the_shortest_cycle_after_release(tmp_path, short):
     record = Record()
-    start, stop = window_of(record)
     local = np.mod(record.time - record.offset, record.period)
     record.gate[:] = np.where(local > 300e-9, 1.8, 0.0)
     conduction = np.full_like(record.time, 100e-9)
     index = record.cycle_index()
-    short = 150 + (40 if late else 5)
     after = np.nonzero(record.edges > record.release)[0][0]
     conduction[index == after + short - 1] = 160e-9
+    # the longest conduction before the release must not count
+    conduction[index == after - 5] = 190e-9
     record.sw[:] = np.where(local < conduction, 2.2, 0.5)
     record.current[:] = 1e-3
     # idle is what is left of the 500 ns cycle after 200 ns on and 160 ns of rectifier conduction
@@ -148,17 +148,40 @@ def test_late_mean_of_the_load_step_is_the_end_of_the_record(tmp_path):
 
 
 @pytest.mark.parametrize("late", [False, True])
-def test_least_idle_time_after_the_load_step(tmp_path, late):
+def test_least_idle_time_from_release_in_the_load_step(tmp_path, late):
     record = step_record()
     local = np.mod(record.time - record.offset, record.period)
     record.gate[:] = np.where(local > 300e-9, 1.8, 0.0)
     conduction = np.full_like(record.time, 100e-9)
     after = np.nonzero(record.edges > record.step)[0][0]
-    conduction[record.cycle_index() == after + (150 if late else 3)] = 180e-9
-    # the longest conduction before the step must not count
-    conduction[record.cycle_index() == after - 10] = 190e-9
+    release = np.nonzero(record.edges > record.release)[0][0]
+    conduction[record.cycle_index() == (after + 150 if late else release + 3)] = 180e-9
+    # the longest conduction before the release must not count
+    conduction[record.cycle_index() == release - 10] = 190e-9
     record.sw[:] = np.where(local < conduction, 2.2, 0.5)
     assert figures(record, tmp_path, "loadstep")["idle_ns"] == pytest.approx(120, abs=6)
+
+
+def test_droop_is_taken_from_the_settled_mean_before_the_step(tmp_path):
+    # the last cycle before the step sits 9 mV high, the 20 before it at 1.8 V
+    record = step_record()
+    before = record.edges[record.edges < record.step]
+    record.vout[(record.time >= before[-2]) & (record.time < before[-1])] = 1.809
+    assert figures(record, tmp_path, "loadstep")["droop_pct"] == pytest.approx(3.0 + 100 * 0.009 / 1.8 / 20, abs=0.01)
+
+
+def test_ripple_window_opens_after_the_lowest_point(tmp_path):
+    # A 0.44% sawtooth dip that never leaves 2%, then 2 mV of ripple. Read
+    # from the step, the dip itself would give about 0.45%.
+    record = step_record(hold=0.0, offset=0.001, ripple=0.001)
+    later = record.time - record.step
+    dip = (later > 0) & (later <= 4e-6)
+    record.vout[dip] = 1.8 - 0.008 * later[dip] / 4e-6
+    result = figures(record, tmp_path, "loadstep")
+    assert result["recovery_us"] == 0
+    assert result["droop_pct"] == pytest.approx(100 * 0.008 / 1.8, abs=0.01)
+    assert result["ripple_start_us"] == pytest.approx(1e6 * record.step + 4, abs=0.1)
+    assert result["ripple_pct"] == pytest.approx(100 * 0.002 / 1.8, abs=0.01)
 
 
 def test_droop_is_below_the_settled_mean_not_above(tmp_path):
