@@ -25,6 +25,9 @@ DECKS = ROOT / "benches" / "model"
 STAGE = ROOT / "benches" / "power_stage.spice"
 TOP_LEVEL = ROOT / "cells" / "lubro.spice"
 MODEL_RUN = ROOT / "model" / "run.py"
+sys.path.insert(0, str(MODEL_RUN.parent))
+
+import run as model_run  # noqa: E402
 
 RELEASE = 25e-6
 HELD_CYCLES = 206
@@ -32,7 +35,7 @@ TAIL = 2e-6
 SINK_DELAY = 10e-6
 PARALLEL_RUNS = 2
 
-# decks in the order they start, the longest first
+# decks in the order they start, the oscillator alone and then the longest first
 PARAMETERS = {
     "quiescent": ["supply_current_ua"],
     "oscillator": ["frequency_mhz", "ramp_slope_v_per_us", "clock_pulse_ns"],
@@ -187,11 +190,18 @@ class Bench:
             raise BenchError(f"{name}: {error} (see {log})") from None
 
     def parameters(self):
-        """Every parameter deck, two at a time."""
+        """Every parameter deck, two at a time, after the oscillator deck alone.
+
+        A clock outside the model's checked range ends the bench, so the rest
+        of the decks are not run for it."""
         decks = {name: self.deck(name, TOP=self.top()) for name in PARAMETERS}
-        problems, values = [], {}
+        values = self.simulate("oscillator", decks["oscillator"], PARAMETERS["oscillator"])
+        if model_run.outside_range(values):
+            return values
+        problems = []
+        rest = {name: names for name, names in PARAMETERS.items() if name != "oscillator"}
         with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-            jobs = [pool.submit(self.simulate, name, decks[name], names) for name, names in PARAMETERS.items()]
+            jobs = [pool.submit(self.simulate, name, decks[name], names) for name, names in rest.items()]
             # a failure cancels the decks not yet started
             for job in as_completed(jobs):
                 if job.cancelled():
@@ -274,11 +284,22 @@ def main(argv=None):
         parameters = bench.parameters()
         parameters["temperature_c"] = number(temperature, "SIGNOFF_TEMP")
         parameters["vref_v"] = number(vref, "SIGNOFF_VREF")
-        parameters_file = bench.folder / "parameters.json"
-        parameters_file.write_text(json.dumps(parameters, indent=2) + "\n")
         for name, value in parameters.items():
             show(name, value)
+        refused = model_run.outside_range(parameters, vin=vin)
+        if not refused:
+            parameters_file = bench.folder / "parameters.json"
+            parameters_file.write_text(json.dumps(parameters, indent=2) + "\n")
         if arguments.parameters_only:
+            return 0
+
+        # A corner whose blocks lie outside the model's checked range gets no
+        # agreement figure, which fails model_agreement, and the long
+        # transistor loop is not run for it. The exit stays 0 so that the
+        # parameter figures printed above are judged.
+        if refused:
+            print("error: model: the model and the transistor loop were not run, because "
+                  + "; ".join(refused), file=sys.stderr)
             return 0
 
         # model, then the transistor loop alone

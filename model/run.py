@@ -29,6 +29,46 @@ PARAMETERS = [
     "temperature_c", "vref_v",
 ]
 
+# Range over which the model was compared with the transistors: the spread of
+# the block parameters over tt, slow_cold and fast_hot, widened by about a
+# fifth, the frequency held to 1.5 to 2.5 MHz, and the bench conditions of
+# the sweeps. Outside it the model is not known to hold.
+CHECKED = {
+    "frequency_mhz":         (1.5,   2.5),
+    "ramp_slope_v_per_us":   (0.6,   2.2),
+    "clock_pulse_ns":        (5.0,   30.0),
+    "pwm_delay_ns":          (8.0,   20.0),
+    "level_shift_v":         (0.6,   1.1),
+    "level_shift_vc_v":      (1.0,   1.6),
+    "level_shift_gain":      (0.6,   0.95),
+    "blanking_ns":           (35.0,  115.0),
+    "gate_on_delay_ns":      (1.0,   5.0),
+    "gate_off_delay_ns":     (1.0,   5.0),
+    "amplifier_gm_us":       (15.0,  35.0),
+    "amplifier_rout_mohm":   (12.0,  32.0),
+    "amplifier_offset_mv":   (-10.0, 10.0),
+    "amplifier_current_ua":  (1.0,   3.0),
+    "amplifier_balance_v":   (0.8,   1.7),
+    "r1_kohm":               (520.0, 940.0),
+    "c1_pf":                 (26.0,  50.0),
+    "c2_pf":                 (0.8,   1.6),
+    "divider_ratio":         (0.66,  0.6733),
+    "supply_current_ua":     (6.0,   19.0),
+    "gate_charge_pc":        (1.8,   3.2),
+    "switch_ohms":           (2.7,   6.0),
+    "switch_capacitance_pf": (0.3,   1.2),
+    "temperature_c":         (-40.0, 105.0),
+    "vref_v":                (1.14,  1.26),
+}
+CONDITIONS = {
+    "vin":     (0.30, 0.70),
+    "rload":   (100.0, 1e6),
+    "sink_ua": (0.0,  360.0),
+}
+
+# the window's first and last ten cycle means must agree this closely
+SETTLED_PCT = 0.2
+
 LOSSES = ["harvester_w", "coil_w", "core_w", "rectifier_w", "switch_w", "controller_w", "driver_w"]
 
 
@@ -53,9 +93,25 @@ def load_parameters(path):
         raise ModelError(f"{path}: no value for {', '.join(missing)}")
     for name in PARAMETERS:
         value = parameters[name]
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{path}: {name} is {value!r}")
     return parameters
+
+
+def outside_range(parameters, **conditions):
+    """Parameters and conditions outside the range the model was checked over, as messages."""
+    found = []
+    for table, values in ((CHECKED, parameters), (CONDITIONS, conditions)):
+        for name, (low, high) in table.items():
+            if name in values and values[name] is not None and not low <= values[name] <= high:
+                found.append(f"{name} = {values[name]:.6g} lies outside {low:g} to {high:g}")
+    return found
+
+
+def check_range(parameters, **conditions):
+    found = outside_range(parameters, **conditions)
+    if found:
+        raise ModelError("the model was not checked here: " + "; ".join(found))
 
 
 def compile_model(out):
@@ -152,9 +208,14 @@ def figures(cycles, rows=None):
     source = window_mean(cycles, "source_w", rows)
     if source <= 0:
         raise ModelError("the harvester delivers no power in the window")
+    means = cycles["vout_v"][rows]
+    if len(means) < 20:
+        raise ModelError(f"the window holds {len(means)} cycles, not at least 20")
+    drift = 100 * (float(np.mean(means[-10:])) - float(np.mean(means[:10]))) / NOMINAL
     result = {
         "settled_v": settled,
         "settled_error_pct": 100 * (settled / NOMINAL - 1),
+        "drift_pct": drift,
         "efficiency_pct": 100 * window_mean(cycles, "load_w", rows) / source,
         "duty": window_mean(cycles, "duty", rows),
         "vc_v": window_mean(cycles, "vc_v", rows),
@@ -187,9 +248,13 @@ def main(argv=None):
 
     try:
         parameters = load_parameters(arguments.parameters)
+        check_range(parameters, vin=arguments.vin, rload=arguments.rload, sink_ua=arguments.sink_ua)
         records = simulate(parameters, arguments.out, arguments.vin, arguments.rload,
                            arguments.sink_ua, arguments.sink_us, arguments.stop_us)
         result = figures(read_cycles(records))
+        if abs(result["drift_pct"]) > SETTLED_PCT:
+            raise ModelError(f"the output has not settled: it moves by {result['drift_pct']:+.3f}% of 1.8 V "
+                             f"across cycles 150 to 200, more than {SETTLED_PCT:g}%")
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

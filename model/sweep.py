@@ -41,8 +41,10 @@ def point(parameters, image, out, vin, rload):
         row.update(holds=0, note="run failed: " + str(error).splitlines()[0])
         return row
     row.update({name: result[name] for name in result if name in COLUMNS})
+    settled = abs(result["drift_pct"]) <= run.SETTLED_PCT
     row.update(load_ma=1e3 * result["settled_v"] / rload, error_pct=result["settled_error_pct"],
-               holds=int(abs(result["settled_error_pct"]) <= LIMIT_PCT), note="")
+               holds=int(settled and abs(result["settled_error_pct"]) <= LIMIT_PCT),
+               note="" if settled else f"not settled: {result['drift_pct']:+.3f}% across the window")
     return row
 
 
@@ -131,6 +133,8 @@ def main(argv=None):
         path = Path(arguments.parameters.format(corner=corner))
         try:
             parameters[corner] = run.load_parameters(path)
+            for vin in inputs:
+                run.check_range(parameters[corner], vin=vin, rload=min(LOADS))
         except run.ModelError as error:
             print(f"error: {error}. The model bench writes this file: "
                   f"signoff run signoff/lubro.toml, or signoff sim signoff/lubro.toml model --corner {corner}",

@@ -194,3 +194,48 @@ def test_command_without_its_environment_fails(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
     assert model_bench.main([]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def in_range_parameters():
+    return {name: (low + high) / 2 for name, (low, high) in model_bench.model_run.CHECKED.items()}
+
+
+@pytest.mark.parametrize("frequency, refused", [(2.0, False), (3.5, True), (1.2, True)])
+def test_parameters_outside_the_checked_range_skip_the_loop(tmp_path, monkeypatch, capsys, frequency, refused):
+    # The threshold resistor halved doubles the frequency: the bench must print
+    # it for the frequency row and then stop before the long transistor loop.
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2", "SIGNOFF_VIN": "0.5"}.items():
+        monkeypatch.setenv(name, value)
+    parameters = in_range_parameters() | {"frequency_mhz": frequency}
+    monkeypatch.setattr(model_bench.Bench, "parameters", lambda self: dict(parameters))
+    calls = []
+    monkeypatch.setattr(model_bench, "run_model", lambda *args: calls.append("model") or 1.8)
+    monkeypatch.setattr(model_bench.Bench, "loop", lambda *args: calls.append("loop") or 1.8)
+
+    assert model_bench.main([]) == 0
+    out, err = capsys.readouterr()
+    assert f"frequency_mhz = {frequency:g}" in out
+    if refused:
+        assert calls == []
+        assert "settled_error_pct" not in out
+        assert "frequency_mhz" in err and "not run" in err
+    else:
+        assert calls == ["model", "loop"]
+        assert "settled_error_pct = 0" in out
+
+
+@pytest.mark.parametrize("frequency, decks", [(3.5, ["oscillator"]), (2.0, sorted(model_bench.PARAMETERS))])
+def test_a_clock_outside_the_range_stops_after_the_oscillator_deck(tmp_path, monkeypatch, frequency, decks):
+    ran = []
+
+    def simulate(self, name, text, names):
+        ran.append(name)
+        return {key: (frequency if key == "frequency_mhz" else in_range_parameters()[key]) for key in names}
+
+    monkeypatch.setattr(model_bench.Bench, "simulate", simulate)
+    monkeypatch.setattr(model_bench.Bench, "deck", lambda self, name, **extra: name)
+    values = model_bench.Bench(tmp_path, tmp_path / "h", tmp_path / "n").parameters()
+    assert sorted(ran) == decks
+    assert ran[0] == "oscillator"
+    assert values["frequency_mhz"] == frequency

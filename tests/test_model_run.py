@@ -157,3 +157,62 @@ def test_run_without_a_parameter_fails(tmp_path):
     del parameters["r1_kohm"]
     with pytest.raises(KeyError):
         run.simulate(parameters, tmp_path, vin=0.5)
+
+
+# ---------------------------------------------------------------------------
+# Checked range
+# ---------------------------------------------------------------------------
+
+def test_every_parameter_has_a_checked_range():
+    assert sorted(run.CHECKED) == sorted(run.PARAMETERS)
+    assert all(low < high for low, high in run.CHECKED.values())
+
+
+def centre():
+    return {name: (low + high) / 2 for name, (low, high) in run.CHECKED.items()}
+
+
+def test_centre_of_the_range_passes():
+    run.check_range(centre(), vin=0.5, rload=10e3, sink_ua=0.0)
+
+
+@pytest.mark.parametrize("change, conditions, name", [
+    ({"frequency_mhz": 3.5}, {}, "frequency_mhz"),
+    ({"frequency_mhz": 1.2}, {}, "frequency_mhz"),
+    ({}, {"vin": 2.5}, "vin"),
+    ({}, {"vin": 0.2}, "vin"),
+    ({"divider_ratio": 0.5}, {}, "divider_ratio"),
+])
+def test_values_outside_the_checked_range_are_refused(change, conditions, name):
+    with pytest.raises(run.ModelError, match=name):
+        run.check_range(centre() | change, **({"vin": 0.5} | conditions))
+
+
+def test_a_flag_is_not_a_number(tmp_path):
+    parameters = json.loads((CASES / "parameters.json").read_text())
+    parameters["frequency_mhz"] = True
+    (tmp_path / "flag.json").write_text(json.dumps(parameters))
+    with pytest.raises(run.ModelError, match="frequency_mhz"):
+        run.load_parameters(tmp_path / "flag.json")
+
+
+def test_runner_refuses_an_input_outside_the_range(tmp_path, capsys):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(centre()))
+    assert run.main(["--parameters", str(path), "--vin", "2.5", "--out", str(tmp_path / "out")]) == 1
+    assert "vin = 2.5" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_drift_across_the_window(tmp_path):
+    # vout rises 1 mV a cycle, so the last ten means lie 40 mV above the first ten
+    cycles = run.read_cycles(write_ramp(tmp_path / "ramp.csv"))
+    assert run.figures(cycles)["drift_pct"] == pytest.approx(100 * 0.040 / 1.8, abs=1e-3)
+
+
+def test_runner_refuses_a_rail_that_has_not_settled(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(centre()))
+    monkeypatch.setattr(run, "simulate", lambda *args, **kwargs: write_ramp(tmp_path / "ramp.csv"))
+    assert run.main(["--parameters", str(path), "--vin", "0.5", "--out", str(tmp_path / "out")]) == 1
+    assert "not settled" in capsys.readouterr().err
