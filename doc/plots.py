@@ -333,16 +333,33 @@ def new_figure(panels=1):
     return figure, list(axes[:, 0])
 
 
+# Figures are held here until every one of the run has been drawn, so that a
+# failure leaves the committed PNGs as they were.
+PENDING = []
+
+
 def save(figure, out, name, legend=None, right=0.67):
-    """Write the PNG, with a legend of (handles, labels) to the right of the axes where given."""
+    """Lay out the figure, with a legend of (handles, labels) to the right of the axes where given."""
     path = Path(out) / f"{name}.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout(pad=0.4, rect=(0, 0, right if legend else 1, 1))
     if legend:
         figure.legend(*legend, loc="upper left", bbox_to_anchor=(right, 0.98), borderaxespad=0)
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
-    plt.close(figure)
+    PENDING.append((figure, path))
     return path
+
+
+def write_pending():
+    for figure, path in PENDING:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, dpi=DPI, metadata={"Software": None})
+        plt.close(figure)
+    PENDING.clear()
+
+
+def drop_pending():
+    for figure, _ in PENDING:
+        plt.close(figure)
+    PENDING.clear()
 
 
 def plain_log(axis, scale=1.0):
@@ -473,6 +490,8 @@ def load_step(arguments):
 def sweep_inputs(arguments):
     sweeps = {corner: read_sweep(arguments.sweep.format(corner=corner), corner) for corner in arguments.corners}
     found = sorted(glob.glob(arguments.loop_figures))
+    if not found:
+        raise InputError(f"no transistor loop run matches {arguments.loop_figures}; `make test` makes them")
     extra = arguments.loop_045 if Path(arguments.loop_045).exists() else None
     points = read_loop_points(found, extra)
     sources = [arguments.sweep.format(corner=corner) for corner in arguments.corners] + found
@@ -711,7 +730,7 @@ def main(argv=None):
     parser.add_argument("--sweep", default="doc/records/sweep_{corner}.csv", help="{corner} is replaced")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--loop-figures", default="build/signoff/lubro/spec/loop/tt_vin_*/post.log",
-                        help="post.log of the transistor loop runs, a glob pattern; none found is allowed")
+                        help="post.log of the transistor loop runs, a glob pattern")
     parser.add_argument("--loop-045", default="doc/records/loop_045_transistors.csv",
                         help="record of a transistor loop run, used where it exists")
     parser.add_argument("--highest-load", default="doc/records/highest_load.csv")
@@ -725,18 +744,21 @@ def main(argv=None):
         parser.error(f"no figure {', '.join(unknown)}")
 
     print(f"{GENERATOR}: datasheet curves into {arguments.out}")
-    failed = []
+    failed, drawn = [], []
+    PENDING.clear()
     for name in arguments.figures or FIGURES:
         try:
-            path, text = FIGURES[name](arguments)
+            drawn.append(FIGURES[name](arguments))
         except (InputError, records.RecordError, cycles.WindowError) as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             failed.append(name)
-            continue
-        print(f"{path}\n  {text}")
     if failed:
-        print(f"error: not drawn: {', '.join(failed)}", file=sys.stderr)
+        drop_pending()
+        print(f"error: not drawn: {', '.join(failed)}; no figure was written", file=sys.stderr)
         return 1
+    write_pending()
+    for path, text in drawn:
+        print(f"{path}\n  {text}")
     return 0
 
 

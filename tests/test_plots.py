@@ -270,3 +270,31 @@ def test_bad_input_draws_nothing(tmp_path, capsys):
     error = capsys.readouterr().err
     assert "no '#' line gives the crossover" in error
     assert "not drawn: loop_gain" in error
+
+
+# ---------------------------------------------------------------------------
+# Writing
+# ---------------------------------------------------------------------------
+
+def test_one_figure_that_cannot_be_drawn_writes_none(tmp_path):
+    out = tmp_path / "figures"
+    status = plots.main(["highest_load", "frequency_temperature", "--out", str(out),
+                         "--highest-load", str(CASES / "highest_load.csv"),
+                         "--frequency-temperature", str(tmp_path / "not_there.csv")])
+    assert status == 1
+    assert not out.exists() or list(out.iterdir()) == []
+
+
+def test_figures_that_can_be_drawn_are_written(tmp_path):
+    out = tmp_path / "figures"
+    assert plots.main(["highest_load", "--out", str(out), "--highest-load", str(CASES / "highest_load.csv")]) == 0
+    assert [path.name for path in out.iterdir()] == ["highest_load.png"]
+
+
+def test_loop_points_are_required(tmp_path):
+    status = plots.main(["efficiency_input", "--out", str(tmp_path / "figures"),
+                         "--sweep", str(CASES / "sweep_{corner}.csv"), "--corners", "tt",
+                         "--loop-figures", str(tmp_path / "none" / "*" / "post.log"),
+                         "--loop-045", str(tmp_path / "none.csv")])
+    assert status == 1
+    assert not (tmp_path / "figures").exists()
