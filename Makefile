@@ -2,15 +2,24 @@
 # Makefile  LUBRO benches, tests and sign-off
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lubro.toml
+JOBS    ?= $(shell nproc)
+
+# Python packages live in build/venv, which the first target makes, so a
+# system Python that refuses pip installs is never touched. The bench post
+# scripts run as python3 from PATH and find the same packages.
+VENV    := build/venv
+PYTHON  := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop test unit signoff layout pictures crossings bench model sweep stability records plots setup clean
 
-# closed loop at typical, 0.5 V input
+# closed loop at typical, 0.5 V input (about 14 minutes)
 loop: setup layout
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vin=0.5
+	@$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vin=0.5 -j $(JOBS) > build/loop.log 2>&1 \
+		|| { tail -n 20 build/loop.log; echo "error: the loop run failed, see build/loop.log"; exit 1; }
+	@$(PYTHON) measure/summary.py build/signoff/lubro --corner tt --vin 0.5
 
 test: unit layout signoff
 
@@ -26,8 +35,8 @@ pictures: layout
 
 # crossing corners on the schematic, outside CI (about 40 minutes on 8 cores)
 crossings: setup layout
-	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 --schematic --out build/signoff/crossings_loop
-	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs --schematic --out build/signoff/crossings_blocks
+	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 --schematic -j $(JOBS) --out build/signoff/crossings_loop
+	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs --schematic -j $(JOBS) --out build/signoff/crossings_blocks
 
 # ---------------------------------------------------------------------------
 # Model and records, outside CI
@@ -40,7 +49,7 @@ MODEL_RUNS       ?= build/signoff/lubro
 MODEL_PARAMETERS ?= $(MODEL_RUNS)/spec/model/{corner}_vin_0.5/parameters.json
 
 model: setup layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/signoff/model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/signoff/model
 
 # input and load sweeps of the model into doc/records (about 15 minutes on 6 cores)
 sweep: setup
@@ -74,19 +83,23 @@ unit: setup
 # every configuration in signoff/, the whole controller first
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: setup
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=oscillator CORNER=slow_cold
 BENCH  ?= loop
 CORNER ?= tt
 bench: setup layout
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
-setup:
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+setup: $(VENV)/ready
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
 	@command -v iverilog >/dev/null || { echo "error: Icarus Verilog (iverilog) is not installed"; exit 1; }
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build

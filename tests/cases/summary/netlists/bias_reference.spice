@@ -1,0 +1,3 @@
+* bias_reference, extracted by Magic
+.subckt bias_reference a b
+.ends

@@ -1,0 +1,3 @@
+* error_amplifier, extracted by Magic
+.subckt error_amplifier a b
+.ends

@@ -1,0 +1,3 @@
+* gate_driver
+.subckt gate_driver a b
+.ends

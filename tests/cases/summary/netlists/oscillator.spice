@@ -1,0 +1,3 @@
+* oscillator, extracted by Magic
+.subckt oscillator a b
+.ends

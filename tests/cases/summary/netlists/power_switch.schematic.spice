@@ -1,0 +1,3 @@
+* power_switch
+.subckt power_switch a b
+.ends

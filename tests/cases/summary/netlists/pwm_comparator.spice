@@ -1,0 +1,3 @@
+* pwm_comparator, extracted by Magic
+.subckt pwm_comparator a b
+.ends

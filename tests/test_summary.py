@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# test_summary.py  main-run summary with units and netlists
+# ---------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+import summary
+
+CASES = Path(__file__).resolve().parent / "cases" / "summary"
+
+
+def test_every_figure_has_its_unit_and_every_cell_its_netlist():
+    text = summary.summary(CASES, "tt", 0.5)
+    assert "efficiency into 10 kohm, cycles 150 to 200" in text
+    line = next(line for line in text.splitlines() if line.strip().startswith("efficiency"))
+    assert line.split()[-2:] == ["62.13", "%"]
+    line = next(line for line in text.splitlines() if "idle time" in line)
+    assert line.split()[-2:] == ["184.2", "ns"]
+    assert "oscillator         extracted layout" in text
+    assert "gate_driver        schematic" in text
+    assert "met" not in text
+
+
+def test_a_missing_figure_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES, folder)
+    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("idle")))
+    with pytest.raises(summary.SummaryError, match="idle_ns"):
+        summary.summary(folder, "tt", 0.5)
+
+
+def test_a_garbled_figure_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES, folder)
+    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
+    log.write_text(log.read_text().replace("62.13", "62.1x"))
+    assert summary.main([str(folder)]) == 1
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES, folder)
+    (folder / "netlists" / "power_switch.schematic.spice").unlink()
+    with pytest.raises(summary.SummaryError, match="power_switch"):
+        summary.summary(folder, "tt", 0.5)
+
+
+def test_another_input_is_another_folder():
+    with pytest.raises(summary.SummaryError, match="tt_vin_0.35"):
+        summary.summary(CASES, "tt", 0.35)
