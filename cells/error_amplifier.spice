@@ -23,18 +23,40 @@ xmn_tail5  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=
 xmn_tail6  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 xmn_tail7  tail   nbias  vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 
+* tail row dummies, at both ends and beside the diode so that it sits at the centre
+xmn_tdum1  vss    vss    vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tdum2  vss    vss    vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+xmn_tdum3  vss    vss    vss   vss  sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+
+* PMOS bias row dummies
+xmp_bdum1  vdd    vdd    vdd   vdd  sg13_hv_pmos w=4u   l=2u  ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+xmp_bdum2  vdd    vdd    vdd   vdd  sg13_hv_pmos w=4u   l=2u  ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+
 * ---------------------------------------------------------------------------
 * Input pair and mirror
 * ---------------------------------------------------------------------------
 
 * FB drives the diode side, so VC rises when FB rises above VREF.
 * pair: 300 um2 each for matching, W/L 33 for weak inversion (gm 24 uS)
-xmn_fb     mirror fb     tail  vss  sg13_hv_nmos w=100u l=3u  ng=10 as=22p   ad=19p   ps=124.4u pd=103.8u
-xmn_ref    vc     vref   tail  vss  sg13_hv_nmos w=100u l=3u  ng=10 as=22p   ad=19p   ps=124.4u pd=103.8u
+* Each device is four 25u fingers, two in each cross-quad row, with the
+* sources outside and one drain between each finger pair.
+xmn_fb     mirror fb     tail  vss  sg13_hv_nmos w=100u l=3u  ng=4  as=34p   ad=19p   ps=202.72u pd=101.52u
+xmn_ref    vc     vref   tail  vss  sg13_hv_nmos w=100u l=3u  ng=4  as=34p   ad=19p   ps=202.72u pd=101.52u
+
+* cross-quad row ends, every terminal on vss
+xmn_pdum1  vss    vss    vss   vss  sg13_hv_nmos w=25u  l=3u  ng=1  as=8.5p  ad=8.5p  ps=50.68u  pd=50.68u
+xmn_pdum2  vss    vss    vss   vss  sg13_hv_nmos w=25u  l=3u  ng=1  as=8.5p  ad=8.5p  ps=50.68u  pd=50.68u
+xmn_pdum3  vss    vss    vss   vss  sg13_hv_nmos w=25u  l=3u  ng=1  as=8.5p  ad=8.5p  ps=50.68u  pd=50.68u
+xmn_pdum4  vss    vss    vss   vss  sg13_hv_nmos w=25u  l=3u  ng=1  as=8.5p  ad=8.5p  ps=50.68u  pd=50.68u
 
 * mirror: gm 0.31 of the pair's, saturated up to VC = 1.53 V at fast_hot
-xmp_diode  mirror mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=1  as=4.08p ad=4.08p ps=24.68u  pd=24.68u
-xmp_out    vc     mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=1  as=4.08p ad=4.08p ps=24.68u  pd=24.68u
+* Each device is two separate 6u halves in common centroid.
+xmp_diode  mirror mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=2  as=4.08p ad=4.08p ps=25.36u  pd=25.36u
+xmp_out    vc     mirror vdd   vdd  sg13_hv_pmos w=12u  l=8u  ng=2  as=4.08p ad=4.08p ps=25.36u  pd=25.36u
+
+* mirror row dummies
+xmp_mdum1  vdd    vdd    vdd   vdd  sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.68u  pd=12.68u
+xmp_mdum2  vdd    vdd    vdd   vdd  sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.68u  pd=12.68u
 
 * ---------------------------------------------------------------------------
 * Compensation

@@ -166,13 +166,52 @@ def feedback_divider(block):
         block.vwire("Metal2", x, vss_track, end(name, True).center().y)
         ties.append(x)
 
-    # substrate ties under the vss track
+    # substrate ties under the vss track and along both long sides
     tap_y = vss_track - 2.5
-    block.device("ptap1", 0, tap_y - 0.39, w=f"{7 * pitch + 1}u", l="0.78u")
+    left, right = -1.98, 7 * pitch + 1 + 1.2
+    tie_strip(block, left, tap_y - 0.39, right + 0.78, tap_y + 0.39)
+    for x in (left, right):
+        tie_strip(block, x, tap_y + 0.39, x + 0.78, length + 0.5)
+        block.box("Metal1", x + 0.14, tap_y - 0.25, x + 0.64, tap_y + 0.53)
     for x in ties:
         block.vwire("Metal1", x, tap_y, vss_track)
     block.hwire("Metal2", vss_track, min(ties), max(ties))
     block.port("vss", "Metal2", min(ties) - 0.15, vss_track - 0.15, min(ties) + 0.15, vss_track + 0.15)
+
+    no_fill(block, left - 0.03, tap_y - 0.42, right + 0.81, length + 4.2)
+
+
+# ---------------------------------------------------------------------------
+# Substrate ties and fill exclusion
+# ---------------------------------------------------------------------------
+
+# nofill datatype of every layer that the kit's filler scripts fill
+NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+
+# Magic reads Activ nofill onto the plane that holds poly and paints it over
+# any poly outside diffusion, which erases resistor bodies and gate ends. The
+# Activ nofill is therefore cut back from poly and diffusion.
+NO_FILL_CLEAR = [(1, 0), (5, 0), (128, 0)]
+
+
+def tie_strip(block, left, bottom, right, top):
+    """A ptap1 strip over the box, with Metal1 along its whole length."""
+    block.device("ptap1", left, bottom, w=f"{round(right - left, 3)}u", l=f"{round(top - bottom, 3)}u")
+    block.box("Metal1", left + 0.14, bottom + 0.14, right - 0.14, top - 0.14)
+
+
+def no_fill(block, left, bottom, right, top):
+    """Keep the kit's fill off a matched or precision area."""
+    area = pya.DBox(left, bottom, right, top)
+    for layer, datatype in NO_FILL:
+        shape = pya.Region(area.to_itype(block.layout.dbu))
+        if (layer, datatype) == (1, 23):
+            for cleared in NO_FILL_CLEAR:
+                index = block.layout.find_layer(*cleared)
+                if index is not None:
+                    drawn = pya.Region(block.cell.begin_shapes_rec(index))
+                    shape -= drawn.sized(int(round(0.1 / block.layout.dbu)))
+        block.cell.shapes(block.layout.layer(layer, datatype)).insert(shape)
 
 
 # ---------------------------------------------------------------------------
@@ -239,12 +278,20 @@ class Mos:
         return x
 
 
+def amplifier_dummy(block, mos, rail_y):
+    """Tie a dummy off: gate, source and drain strapped to the rail's tie strip at rail_y."""
+    _, gate_y = mos.gate_bar(below=True)
+    for strip in mos.strips:
+        block.box("Metal1", strip.left, min(gate_y - 0.08, rail_y), strip.right, max(gate_y + 0.08, rail_y))
+    block.box("Metal1", mos.strips[0].left, gate_y - 0.08, mos.strips[-1].right, gate_y + 0.08)
+
+
 def error_amplifier(block):
     b = block
 
     # columns of Metal3 that join the Metal2 tracks, left and right of the devices
     col = {"vss": -6.5, "en": -5.5, "ibias": -4.5, "vref": -3.5, "fb": -2.5,
-           "tail": 60.0, "mirror": 61.0, "nbias": 62.0, "vc": 63.0, "zero": 64.0}
+           "tail": 88.0, "mirror": 89.0, "nbias": 90.0, "vc": 91.0, "zero": 92.0}
     spans = {name: [] for name in col}
 
     def track(name, y, x0):
@@ -257,23 +304,29 @@ def error_amplifier(block):
     # ---------------------------------------------------------------------
     # 1:7 NMOS tail mirror, one row with the diode in the middle
     # ---------------------------------------------------------------------
+    # The dummy right of the diode makes the row odd, so that the diode takes
+    # its centre while the tail units' centroid stays within 0.14 of a pitch.
     t_nbias, t_tail, t_vss = -1.5, 3.0, -3.0
-    order = ["t1", "t2", "t3", "t4", "bias", "t5", "t6", "t7"]
-    xs = []
+    ptap_y = 4.39
+    order = ["dummy", "t1", "t2", "t3", "t4", "bias", "dummy", "t5", "t6", "t7", "dummy"]
+    tail_pitch = 6.0
+    gates, drains = [], []
     for i, name in enumerate(order):
-        m = Mos(b, "nmosHV", i * 6.0, 0.0, 2, 4)
-        xs.append(m.gate_to(t_nbias))
-        ptap_y = 4.39
+        m = Mos(b, "nmosHV", i * tail_pitch, 0.0, 2, 4)
+        if name == "dummy":
+            amplifier_dummy(b, m, ptap_y)
+            continue
+        gates.append(m.gate_to(t_nbias))
         m.strip_to(0, ptap_y, via=False)
         if name == "bias":
-            xs.append(m.strip_to(1, t_nbias))
+            bias_drain = m.strip_to(1, t_nbias)
         else:
-            xs.append(m.strip_to(1, t_tail))
-    tail_drains = [x for i, x in enumerate(xs) if i % 2 == 1 and order[i // 2] != "bias"]
-    track("tail", t_tail, tail_drains)
-    track("nbias", t_nbias, [x for i, x in enumerate(xs) if i % 2 == 0] + [xs[2 * order.index("bias") + 1]])
-    b.box("ThickGateOx", -0.27, -0.52, 7 * 6.0 + 4.95, 2.52)
-    b.device("ptap1", -7.0, 4.0, w=f"{7 * 6.0 + 4.68 + 7.0}u", l="0.78u")
+            drains.append(m.strip_to(1, t_tail))
+    track("tail", t_tail, drains)
+    track("nbias", t_nbias, gates + [bias_drain])
+    row_end = (len(order) - 1) * tail_pitch + 4.68
+    b.box("ThickGateOx", -0.27, -0.52, row_end + 0.27, 2.52)
+    b.device("ptap1", -7.0, 4.0, w=f"{row_end + 7.0}u", l="0.78u")
 
     # ---------------------------------------------------------------------
     # Input pair, cross-quad: rows D A B D and D B A D, A = xmn_fb, B = xmn_ref
@@ -326,7 +379,15 @@ def error_amplifier(block):
     track("mirror", mb, starts["mb"])
     track("vc", v, starts["v"])
     b.box("ThickGateOx", -0.27, r1 - 0.52, 22.30 + 3.68 + 0.27, r2 + 25.52)
-    b.device("ptap1", -7.0, ptap2_y, w=f"{7.0 + 26.0}u", l="0.78u")
+
+    # closed substrate ring: the tail row's strip, the strip above and two sides
+    ring_left, ring_right = -1.78, 27.0
+    b.device("ptap1", -7.0, ptap2_y, w=f"{ring_right + 0.78 + 7.0}u", l="0.78u")
+    for x in (ring_left, ring_right):
+        tie_strip(b, x, 4.78, x + 0.78, ptap2_y)
+        b.box("Metal1", x + 0.14, 4.14, x + 0.64, ptap2_y + 0.64)
+    b.box("Metal1", -7.0 + 0.18, ptap2_y + 0.14, ring_right + 0.6, ptap2_y + 0.64)
+    no_fill(b, ring_left, 4.0, ring_right + 0.78, ptap2_y + 0.78)
 
     # ---------------------------------------------------------------------
     # PMOS: 2:1 bias b1 b3 b2, mirror D O O D, enable switches
@@ -336,14 +397,19 @@ def error_amplifier(block):
     d_ibias, d_nbias, d_mirror, d_vc, d_zero = 83.0, 84.0, 85.0, 86.0, 87.0
     ntap_y = 89.0
     vdd_y = ntap_y + 0.5
-    pm = [("b1", 0.0, 4, 2, g_i, d_ibias), ("b3", 4.0, 4, 2, g_i, d_nbias),
-          ("b2", 8.0, 4, 2, g_i, d_ibias),
-          ("dio1", 12.0, 6, 8, g_m, d_mirror), ("out1", 22.0, 6, 8, g_m, d_vc),
-          ("out2", 32.0, 6, 8, g_m, d_vc), ("dio2", 42.0, 6, 8, g_m, d_mirror),
-          ("pullup", 52.0, 1, 0.4, g_en, d_vc), ("short", 55.0, 1, 0.4, g_en, d_zero)]
+    # Each matched group has a dummy at both ends, gate and diffusion on vdd.
+    pm = [("dummy", 0.0, 4, 2), ("b1", 4.0, 4, 2, g_i, d_ibias), ("b3", 8.0, 4, 2, g_i, d_nbias),
+          ("b2", 12.0, 4, 2, g_i, d_ibias), ("dummy", 16.0, 4, 2),
+          ("dummy", 20.0, 6, 8), ("dio1", 30.0, 6, 8, g_m, d_mirror), ("out1", 40.0, 6, 8, g_m, d_vc),
+          ("out2", 50.0, 6, 8, g_m, d_vc), ("dio2", 60.0, 6, 8, g_m, d_mirror), ("dummy", 70.0, 6, 8),
+          ("pullup", 80.0, 1, 0.4, g_en, d_vc), ("short", 83.0, 1, 0.4, g_en, d_zero)]
     first = {}
-    for name, x, w, l, gy, dy in pm:
+    for name, x, w, l, *nets in pm:
         m = Mos(b, "pmosHV", x, p0, w, l)
+        if name == "dummy":
+            amplifier_dummy(b, m, vdd_y)
+            continue
+        gy, dy = nets
         first.setdefault(gy, []).append(m.gate_to(gy, below=True))
         if name == "short":
             # source on vc, drain on zero
@@ -359,14 +425,14 @@ def error_amplifier(block):
     track("mirror", d_mirror, first[d_mirror])
     track("vc", d_vc, first[d_vc])
     track("zero", d_zero, first[d_zero])
-    b.box("ThickGateOx", -0.62, p0 - 0.62, 55.0 + 1.70, p0 + 6.62)
-    b.box("NWell", -1.5, 71.0, 58.0, 91.0)
-    b.device("ntap1", -1.0, ntap_y, w="59u", l="1u")
+    b.box("ThickGateOx", -0.62, p0 - 0.62, 83.0 + 1.70, p0 + 6.62)
+    b.box("NWell", -1.5, 71.0, 86.0, 91.0)
+    b.device("ntap1", -1.0, ntap_y, w="87u", l="1u")
 
     # ---------------------------------------------------------------------
     # C1 five 70 um plates (3 + 2), C2 in the sixth place; R1 above them
     # ---------------------------------------------------------------------
-    x0, y0, pitch = 76.0, 0.0, 72.0
+    x0, y0, pitch = 104.0, 0.0, 72.0
     places = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1)]
     for i, j in places:
         b.device("cmim", x0 + i * pitch, y0 + j * pitch, w="70u", l="70u")
@@ -422,6 +488,19 @@ def error_amplifier(block):
     b.vwire("Metal2", end_vc.center().x, cy, end_vc.center().y)
     b.via(end_zero.center().x, end_zero.center().y)
     track("zero", end_zero.center().y, end_zero.center().x)
+
+    # Substrate ties along both long sides of R1, joined at the right end. The
+    # lower one reaches vss through a Metal5 tab from the C1 bottom plates.
+    r1_low, r1_high = ry0 - 1.78, ry0 + 10.5 + 1.0
+    r1_left, r1_right = x0 - 0.5, x0 + 241.0
+    for y in (r1_low, r1_high):
+        tie_strip(b, r1_left, y, r1_right, y + 0.78)
+    b.vwire("Metal1", r1_right - 0.5, r1_low + 0.39, r1_high + 0.39)
+    tab_x = x0 + 21.0
+    b.box("Metal5", tab_x - 1.0, y0 + pitch + 69.0, tab_x + 1.0, r1_low + 0.39 + 0.5)
+    stack(b, tab_x, r1_low + 0.39, "Metal1", "Metal5")
+    no_fill(b, r1_left, r1_low, r1_right, r1_high + 0.78)
+    no_fill(b, x0 - 4.0, y0 - 5.0, x0 + 2 * pitch + 72.0, y0 + pitch + 72.0)
 
     # ---------------------------------------------------------------------
     # substrate ties joined, columns and ports
@@ -690,9 +769,12 @@ def bias_reference(block):
     block.vwire("Metal1", first_right.center().x, second_right.center().y, first_right.center().y)
     block.vwire("Metal1", second_left.center().x, third_left.center().y, second_left.center().y)
 
+    # second substrate tie along the lower side, joined to vss at the right end
+    lower_tap_y = -11.51
+    tie_strip(block, -1.0, lower_tap_y - 0.39, 171.0, lower_tap_y + 0.39)
     x, y = centre(third_right)
     block.hwire("Metal1", y, x, x + 1.7)
-    block.vwire("Metal1", x + 1.7, y, tap_y)
+    block.vwire("Metal1", x + 1.7, lower_tap_y, tap_y)
 
     # ptat leaves the track on a Metal2 column left of the rows
     ptat_x = -3.5
@@ -711,6 +793,11 @@ def bias_reference(block):
     for net in ["vdd", "vss", "ibias_osc", "ibias_pwm", "ibias_ea", "ibias_drv"]:
         x, y = min(track_x[net]), track_y[net]
         block.port(net, "Metal2", x - 0.15, y - 0.15, x + 0.85, y + 0.15)
+
+    # fill kept off the resistor and the capacitors
+    no_fill(block, -3.0, lower_tap_y - 0.42, 171.0, -4.0)
+    for left in (118.0, 132.0):
+        no_fill(block, left - 0.6, cap_y - 0.6, left + 10.6, cap_y + 10.6)
 
 
 # ---------------------------------------------------------------------------
