@@ -185,13 +185,19 @@ def feedback_divider(block):
 # Substrate ties and fill exclusion
 # ---------------------------------------------------------------------------
 
-# nofill datatype of every layer that the kit's filler scripts fill
-NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+# Activ and GatPoly nofill, and NoMetFiller, which keeps the kit's fill off
+# every metal. The metal nofill datatypes are not used, because Magic reads
+# them as obstructions between the wires and the substrate and drops the
+# wiring capacitance above them.
+NO_FILL = [(1, 23), (5, 23), (160, 0)]
 
 # Magic reads Activ nofill onto the plane that holds poly and paints it over
-# any poly outside diffusion, which erases resistor bodies and gate ends. The
-# Activ nofill is therefore cut back from poly and diffusion.
-NO_FILL_CLEAR = [(1, 0), (5, 0), (128, 0)]
+# any poly outside diffusion, which erases resistor bodies and gate ends, and
+# both nofill layers shield the fringe of a resistor body from the substrate.
+# They are therefore cut back by 1 um from diffusion, poly and the resistor
+# marks, where the fill rules keep fill out anyway.
+NO_FILL_CLEAR = [(1, 0), (5, 0), (14, 0), (28, 0), (128, 0)]
+NO_FILL_MARGIN = 1.0
 
 
 def tie_strip(block, left, bottom, right, top):
@@ -205,12 +211,12 @@ def no_fill(block, left, bottom, right, top):
     area = pya.DBox(left, bottom, right, top)
     for layer, datatype in NO_FILL:
         shape = pya.Region(area.to_itype(block.layout.dbu))
-        if (layer, datatype) == (1, 23):
+        if datatype == 23:
             for cleared in NO_FILL_CLEAR:
                 index = block.layout.find_layer(*cleared)
                 if index is not None:
                     drawn = pya.Region(block.cell.begin_shapes_rec(index))
-                    shape -= drawn.sized(int(round(0.1 / block.layout.dbu)))
+                    shape -= drawn.sized(int(round(NO_FILL_MARGIN / block.layout.dbu)))
         block.cell.shapes(block.layout.layer(layer, datatype)).insert(shape)
 
 
