@@ -26,8 +26,11 @@ test: unit layout signoff
 # drawn core blocks into build/gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+BLOCKS := bias_reference oscillator pwm_comparator error_amplifier feedback_divider
 layout:
+	rm -f $(BLOCKS:%=build/gds/%.gds)
 	klayout -zz -r layout/draw.py -rd out=build/gds
+	@for block in $(BLOCKS); do test -s build/gds/$$block.gds || { echo "error: no build/gds/$$block.gds was drawn"; exit 1; }; done
 
 # pictures of the drawn blocks for the documents
 pictures: layout

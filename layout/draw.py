@@ -1234,7 +1234,8 @@ def main():
     os.makedirs(out, exist_ok=True)
     library = pya.Library.library_by_name("SG13_dev", "sg13g2")
     if library is None:
-        raise SystemExit("error: the kit's PCell library SG13_dev is not loaded; set KLAYOUT_PATH")
+        # KLayout ends with status 0 on SystemExit, so a plain exception is raised
+        raise RuntimeError("the kit's PCell library SG13_dev is not loaded; set KLAYOUT_PATH")
     for name in names.split(","):
         layout = pya.Layout()
         layout.dbu = 0.001
