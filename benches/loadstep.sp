@@ -19,7 +19,7 @@ save v(vout) v(sw) v(en) v(sink_on) v(xdut.clk) v(xdut.gate) v(xdut.vc) v(xstage
 * The run starts from rest (uic). With the rail at 0 V no operating point
 * was found at ff and -40 C, and every node at zero is the state that the
 * pre-charge ramp starts from anyway.
-tran 5n 200u uic
+tran 5n 185u uic
 set wr_singlescale
 set wr_vecnames
 wrdata loadstep.data v(vout) v(xdut.clk) v(xdut.gate) v(sw) v(en) v(sink_on) v(xdut.vc) v(xstage.oc) v(xstage.coil_in)
