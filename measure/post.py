@@ -68,6 +68,18 @@ class Run:
         middle = (self.starts[after] + self.ends[after]) / 2
         return middle - step, self.means[after]
 
+    def margin_figures(self, step):
+        """Margin estimate after the step, or none where the fit refuses the response.
+
+        A refused fit leaves the figure out, so its row fails while the other figures of the run
+        are still judged.
+        """
+        try:
+            return {"phase_margin_deg": margin.phase_margin(*self.step_response(step))}
+        except margin.FitError as error:
+            print(f"error: phase_margin_deg: {error}", file=sys.stderr)
+            return {}
+
 
 def error_pct(value):
     return 100 * (value / NOMINAL - 1)
@@ -109,7 +121,7 @@ def loop_figures(run):
         "window_start_us": 1e6 * start,
         "window_end_us": 1e6 * stop,
     }
-    figures["phase_margin_deg"] = margin.phase_margin(*run.step_response(step))
+    figures.update(run.margin_figures(step))
     return figures
 
 
@@ -152,7 +164,7 @@ def loadstep_figures(run):
         raise cycles.WindowError("fewer than two whole cycles lie in the 50 us after recovery")
     figures["ripple_pct"] = 100 * np.ptp(run.means[span]) / NOMINAL
     figures["idle_ns"] = 1e9 * least_idle(run, step, run.edges[-1])
-    figures["phase_margin_deg"] = margin.phase_margin(*run.step_response(step))
+    figures.update(run.margin_figures(step))
     return figures
 
 

@@ -1,42 +1,31 @@
 # ---------------------------------------------------------------------------
-# test_margin.py  phase margin from step responses of known damping
+# test_margin.py  margin estimate on loops of known margin
 # ---------------------------------------------------------------------------
 
 import math
 
 import numpy as np
 import pytest
-from scipy import signal
 
+import closed_loop
 import margin
+from closed_loop import CYCLE, POLE, ZERO
 
-CYCLE = 0.5e-6
-
-
-def second_order(zeta, natural=2 * math.pi * 40e3, span=60e-6):
-    time = np.arange(0, span, CYCLE)
-    if zeta < 1:
-        damped = natural * math.sqrt(1 - zeta**2)
-        shape = np.cos(damped * time) + zeta / math.sqrt(1 - zeta**2) * np.sin(damped * time)
-        return time, 1 - np.exp(-zeta * natural * time) * shape
-    return time, 1 - (1 + natural * time) * np.exp(-natural * time)
+HIGH = 3.0
+LOW = 5.0
 
 
-def regulated_droop(crossover, zero, pole, plant=300.0, span=100e-6):
-    """Output after a load step of a loop k (s + wz) / (s (1 + s/wp) (1 + s/w2)), and its true margin."""
-    wz, w2, wp = (2 * math.pi * f for f in (zero, pole, plant))
-    numerator = np.array([1, wz])
-    denominator = np.polymul([1, 0], np.polymul([1 / wp, 1], [1 / w2, 1]))
-    gain = 1 / abs(np.polyval(numerator, 2j * math.pi * crossover) / np.polyval(denominator, 2j * math.pi * crossover))
-    omegas = np.geomspace(1e3, 1e8, 400000)
-    loop = gain * np.polyval(numerator, 1j * omegas) / np.polyval(denominator, 1j * omegas)
-    unity = np.argmin(np.abs(np.abs(loop) - 1))
-    true_margin = 180 + math.degrees(np.angle(loop[unity]))
-    closed = np.polyadd(denominator, gain * numerator)
-    time = np.arange(0, span, CYCLE)
-    _, response = signal.step(signal.lti(denominator, np.polymul([1 / wp, 1], closed)), T=time)
-    return time, -response, true_margin
+def loop_of(crossover, wanted, delay=CYCLE):
+    """Design zero, and the C2 pole moved to give the wanted margin, else the converter pole."""
+    pole = closed_loop.pole_for(crossover, wanted, delay=delay)
+    if pole is not None and pole < 2 * POLE:
+        return {"pole": pole, "delay": delay}
+    return {"plant": closed_loop.plant_for(crossover, wanted, delay=delay), "delay": delay}
 
+
+# ---------------------------------------------------------------------------
+# Loop model
+# ---------------------------------------------------------------------------
 
 def test_relation_at_known_points():
     assert margin.margin_from_damping(1.0) == pytest.approx(76.35, abs=0.01)
@@ -44,57 +33,141 @@ def test_relation_at_known_points():
     assert margin.margin_from_damping(0.3) == pytest.approx(33.27, abs=0.01)
 
 
-@pytest.mark.parametrize("zeta", [0.2, 0.3, 0.5, 0.7])
-def test_second_order_damping_is_recovered(zeta):
-    time, response = second_order(zeta)
-    assert margin.phase_margin(time, response) == pytest.approx(margin.margin_from_damping(zeta), abs=1.0)
+@pytest.mark.parametrize("crossover, pole, plant", [(25e3, POLE, closed_loop.PLANT), (12e3, 30e3, 2e3)])
+def test_closed_form_margin_agrees_with_the_frequency_grid(crossover, pole, plant):
+    loop = margin.Loop(crossover, ZERO, pole, plant, CYCLE)
+    assert loop.margin == pytest.approx(closed_loop.true_margin(crossover, pole=pole, plant=plant), abs=0.05)
 
 
-def test_damping_of_half_is_not_taken_for_a_quarter():
-    time, response = second_order(0.25)
-    low = margin.phase_margin(time, response)
-    time, response = second_order(0.5)
-    assert margin.phase_margin(time, response) - low > 20
+def test_design_loop_at_the_tone_crossover():
+    # tones at typical read 65.8 deg at 25.2 kHz
+    assert margin.Loop(25.2e3, ZERO, POLE, closed_loop.PLANT, CYCLE).margin == pytest.approx(66.5, abs=0.1)
 
 
-def test_sign_of_the_response_does_not_matter():
-    time, response = second_order(0.3)
-    assert margin.phase_margin(time, -response) == pytest.approx(margin.phase_margin(time, response), abs=0.1)
+def test_model_answer_matches_a_loop_with_a_true_delay():
+    time, response = closed_loop.load_step(25e3, droop=1.0, level=0.0)
+    loop = margin.Loop(25e3, ZERO, POLE, closed_loop.PLANT, CYCLE)
+    model = margin.step_means(loop, CYCLE, time[0] / CYCLE - 0.5, len(time))
+    model *= np.max(np.abs(response)) / np.max(np.abs(model))
+    assert np.max(np.abs(model - response)) < 1e-3
+    assert np.argmin(model) == np.argmin(response)
 
 
-@pytest.mark.parametrize("zeta", [1.0, 1.5])
-def test_no_overshoot_reads_critical_damping(zeta):
-    time = np.arange(0, 60e-6, CYCLE)
-    if zeta == 1.0:
-        time, response = second_order(1.0)
+# ---------------------------------------------------------------------------
+# Estimate over the grid
+# ---------------------------------------------------------------------------
+
+GRID = [(crossover, wanted) for crossover in (10e3, 25e3, 50e3) for wanted in (35, 45, 55, 70)]
+GRID += [(15e3, 40), (15e3, 60), (35e3, 40), (35e3, 60)]
+
+
+@pytest.mark.parametrize("crossover, wanted", GRID)
+def test_estimate_is_close_or_low(crossover, wanted):
+    shape = loop_of(crossover, wanted)
+    true = closed_loop.true_margin(crossover, **shape)
+    estimate = margin.phase_margin(*closed_loop.load_step(crossover, **shape))
+    assert true - LOW <= estimate <= true + HIGH
+
+
+@pytest.mark.parametrize("crossover, wanted, cycles", [(25e3, 45, 0.6), (50e3, 55, 0.6), (25e3, 40, 1.5)])
+def test_a_delay_off_the_tried_ones_does_not_read_high(crossover, wanted, cycles):
+    shape = loop_of(crossover, wanted, delay=cycles * CYCLE)
+    true = closed_loop.true_margin(crossover, **shape)
+    estimate = margin.phase_margin(*closed_loop.load_step(crossover, **shape))
+    assert true - LOW <= estimate <= true + HIGH
+
+
+def test_a_40_degree_loop_fails_the_45_degree_rows():
+    shape = loop_of(25e3, 40)
+    assert margin.phase_margin(*closed_loop.load_step(25e3, **shape)) < 45
+
+
+def test_both_signs_of_the_step_read_alike():
+    shape = loop_of(25e3, 45)
+    time, response = closed_loop.load_step(25e3, **shape)
+    rising = 2 * 1.8 - response
+    assert margin.phase_margin(time, rising) == pytest.approx(margin.phase_margin(time, response), abs=0.2)
+
+
+def test_a_larger_droop_reads_the_same():
+    shape = loop_of(35e3, 40)
+    small = margin.phase_margin(*closed_loop.load_step(35e3, droop=1e-3, **shape))
+    large = margin.phase_margin(*closed_loop.load_step(35e3, droop=10e-3, **shape))
+    assert large == pytest.approx(small, abs=0.1)
+
+
+def test_settling_before_the_step_is_taken_apart():
+    # the output still rises on the loop's slow tail when the load steps, as in the transistor runs
+    shape = loop_of(25e3, 45)
+    true = closed_loop.true_margin(25e3, **shape)
+    time, response = closed_loop.load_step(25e3, **shape)
+    tail = 0.4e-3 * (1 - np.exp(-(time + 140e-6) / 27e-6))
+    assert true - LOW <= margin.phase_margin(time, response + tail) <= true + HIGH
+
+
+def test_noise_reads_low_rather_than_high():
+    shape = loop_of(25e3, 45)
+    true = closed_loop.true_margin(25e3, **shape)
+    time, response = closed_loop.load_step(25e3, **shape)
+    noisy = response + np.random.default_rng(7).normal(0, 2e-6, len(time))
+    try:
+        estimate = margin.phase_margin(time, noisy)
+    except margin.FitError:
+        return
+    assert true - 3 * LOW <= estimate <= true + HIGH
+
+
+# ---------------------------------------------------------------------------
+# Refused responses
+# ---------------------------------------------------------------------------
+
+def design_step():
+    return closed_loop.load_step(25e3)
+
+
+def test_too_short_a_response_fails():
+    time, response = design_step()
+    with pytest.raises(margin.FitError, match="at least"):
+        margin.phase_margin(time[:margin.LEAST_CYCLES - 1], response[:margin.LEAST_CYCLES - 1])
+
+
+@pytest.mark.parametrize("ripple", [0.0, 1e-16])
+def test_flat_response_fails(ripple):
+    time, _ = design_step()
+    flat = 1.76 + ripple * np.sin(np.arange(len(time)))
+    with pytest.raises(margin.FitError, match="flat"):
+        margin.phase_margin(time, flat)
+
+
+def test_noise_alone_fails():
+    time, _ = design_step()
+    noise = 1.8 + np.random.default_rng(3).normal(0, 1e-4, len(time))
+    with pytest.raises(margin.FitError):
+        margin.phase_margin(time, noise)
+
+
+def test_a_held_droop_with_ringing_that_never_decays_fails():
+    time, _ = design_step()
+    garbled = np.where(time < 10e-6, 1.746, 1.791 + 2e-3 * np.sin(2 * math.pi * 40e3 * time))
+    with pytest.raises(margin.FitError, match="unexplained"):
+        margin.phase_margin(time, garbled)
+
+
+def test_a_value_that_is_not_a_number_fails():
+    time, response = design_step()
+    response[30] = np.nan
+    with pytest.raises(margin.FitError, match="finite"):
+        margin.phase_margin(time, response)
+
+
+@pytest.mark.parametrize("garble", ["gap", "early", "length"])
+def test_garbled_timing_fails(garble):
+    time, response = design_step()
+    if garble == "gap":
+        time, response = np.delete(time, 50), np.delete(response, 50)
+    elif garble == "early":
+        time = time - CYCLE
     else:
-        response = 1 - 1.5 * np.exp(-time / 5e-6) + 0.5 * np.exp(-time / 1.67e-6)
-    assert margin.phase_margin(time, response) == pytest.approx(76.35, abs=0.01)
-
-
-def test_ringing_hidden_under_a_slow_recovery_is_found():
-    # crossover 28.6 kHz, zero 3 kHz and a C2 pole slipped to 20 kHz: under 30 degrees, and the
-    # output rings about a droop that recovers slowly, so it never overshoots its final value early on
-    time, response, true_margin = regulated_droop(28.6e3, 3e3, 20e3)
-    assert true_margin == pytest.approx(29.6, abs=0.5)
-    estimate = margin.phase_margin(time, response)
-    assert estimate < 45
-    assert estimate == pytest.approx(true_margin, abs=4)
-
-
-def test_a_healthy_loop_stays_above_the_limit():
-    time, response, true_margin = regulated_droop(50e3, 3e3, 150e3)
-    assert true_margin > 60
-    assert margin.phase_margin(time, response) == pytest.approx(true_margin, abs=5)
-
-
-def test_noise_of_a_tenth_of_a_percent_does_not_move_the_estimate_much():
-    time, response = second_order(0.4)
-    noisy = response + np.random.default_rng(11).normal(0, 1e-3, len(time))
-    assert margin.phase_margin(time, noisy) == pytest.approx(margin.margin_from_damping(0.4), abs=3)
-
-
-@pytest.mark.parametrize("time, response", [(np.arange(5.0), np.arange(5.0)), (np.arange(20.0), np.ones(20))])
-def test_short_or_flat_responses_fail(time, response):
+        response = response[:-1]
     with pytest.raises(margin.FitError):
         margin.phase_margin(time, response)
