@@ -27,8 +27,10 @@ NEAR_RATIO        = 1.5
 WIDEST_SPREAD_DEG = 5.0
 SPREADS           = 2.0
 
-# bounds of the fitted loop, in Hz
-BOUNDS_HZ = {"crossover": (2e3, 250e3), "zero": (300.0, 100e3), "pole": (3e3, 20e6), "plant": (10.0, 50e3)}
+# Bounds of the fitted loop, in Hz. The converter pole stays below 1 kHz, above the 0.4 to 0.8 kHz of
+# the stage at 180 to 360 uA. Left free, it trades against the zero and the crossover along fits of
+# equal residual whose margins reach 20 degrees higher.
+BOUNDS_HZ = {"crossover": (2e3, 250e3), "zero": (300.0, 100e3), "pole": (3e3, 20e6), "plant": (10.0, 1e3)}
 NAMES = tuple(BOUNDS_HZ)
 
 

@@ -16,11 +16,10 @@ LOW = 5.0
 
 
 def loop_of(crossover, wanted, delay=CYCLE):
-    """Design zero, and the C2 pole moved to give the wanted margin, else the converter pole."""
+    """Design zero and converter pole, with the C2 pole moved to give the wanted margin."""
     pole = closed_loop.pole_for(crossover, wanted, delay=delay)
-    if pole is not None and pole < 2 * POLE:
-        return {"pole": pole, "delay": delay}
-    return {"plant": closed_loop.plant_for(crossover, wanted, delay=delay), "delay": delay}
+    assert pole is not None, "the design zero cannot give this margin at this crossover"
+    return {"pole": pole, "delay": delay}
 
 
 # ---------------------------------------------------------------------------
@@ -57,8 +56,9 @@ def test_model_answer_matches_a_loop_with_a_true_delay():
 # Estimate over the grid
 # ---------------------------------------------------------------------------
 
-GRID = [(crossover, wanted) for crossover in (10e3, 25e3, 50e3) for wanted in (35, 45, 55, 70)]
-GRID += [(15e3, 40), (15e3, 60), (35e3, 40), (35e3, 60)]
+# With the design zero and converter pole, 70 degrees needs a crossover of 20 kHz or more.
+GRID = [(crossover, wanted) for crossover in (10e3, 25e3, 50e3) for wanted in (35, 45, 55)]
+GRID += [(15e3, 40), (15e3, 60), (25e3, 70), (35e3, 40), (35e3, 60), (50e3, 70)]
 
 
 @pytest.mark.parametrize("crossover, wanted", GRID)
@@ -69,7 +69,7 @@ def test_estimate_is_close_or_low(crossover, wanted):
     assert true - LOW <= estimate <= true + HIGH
 
 
-@pytest.mark.parametrize("crossover, wanted, cycles", [(25e3, 45, 0.6), (50e3, 55, 0.6), (25e3, 40, 1.5)])
+@pytest.mark.parametrize("crossover, wanted, cycles", [(25e3, 70, 0.6), (50e3, 55, 0.6), (25e3, 40, 1.5)])
 def test_a_delay_off_the_tried_ones_does_not_read_high(crossover, wanted, cycles):
     shape = loop_of(crossover, wanted, delay=cycles * CYCLE)
     true = closed_loop.true_margin(crossover, **shape)
