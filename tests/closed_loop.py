@@ -7,9 +7,10 @@ import math
 import numpy as np
 from scipy.linalg import expm
 
+# design loop: R1 735 kohm, C1 37 pF, C2 1 pF, 10 kohm on 100 nF
 CYCLE = 0.52e-6
-ZERO = 1 / (2 * math.pi * 735e3 * 37e-12)
-POLE = 1 / (2 * math.pi * 735e3 * 37e-12 * 1e-12 / 38e-12)
+ZERO  = 1 / (2 * math.pi * 735e3 * 37e-12)
+POLE  = 1 / (2 * math.pi * 735e3 * 37e-12 * 1e-12 / 38e-12)
 PLANT = 2 / (2 * math.pi * 10e3 * 100e-9)
 
 
@@ -33,15 +34,6 @@ def pole_for(crossover, margin, zero=ZERO, plant=PLANT, delay=CYCLE):
     if not 0 < spare < 89:
         return None
     return crossover / math.tan(math.radians(spare))
-
-
-def plant_for(crossover, margin, zero=ZERO, pole=POLE, delay=CYCLE):
-    """Converter pole that gives the loop the wanted margin with the given C2 pole, or None."""
-    lag = (90 + math.degrees(math.atan(crossover / zero)) - math.degrees(math.atan(crossover / pole))
-           - 360 * crossover * delay - margin)
-    if not 0 < lag < 89:
-        return None
-    return crossover / math.tan(math.radians(lag))
 
 
 def load_step(crossover, zero=ZERO, pole=POLE, plant=PLANT, delay=CYCLE, cycle=CYCLE, span=60e-6,

@@ -105,16 +105,13 @@ def test_settling_before_the_step_is_taken_apart():
     assert true - LOW <= margin.phase_margin(time, response + tail) <= true + HIGH
 
 
-def test_noise_reads_low_rather_than_high():
+@pytest.mark.parametrize("noise, lowest", [(2e-6, 45 - LOW), (10e-6, 30)])
+def test_noise_reads_low_rather_than_high(noise, lowest):
+    # 2 and 10 uV against a 1 mV droop; the transistor records leave about 0.3 uV unexplained
     shape = loop_of(25e3, 45)
-    true = closed_loop.true_margin(25e3, **shape)
     time, response = closed_loop.load_step(25e3, **shape)
-    noisy = response + np.random.default_rng(7).normal(0, 2e-6, len(time))
-    try:
-        estimate = margin.phase_margin(time, noisy)
-    except margin.FitError:
-        return
-    assert true - 3 * LOW <= estimate <= true + HIGH
+    noisy = response + np.random.default_rng(7).normal(0, noise, len(time))
+    assert lowest <= margin.phase_margin(time, noisy) <= 45 + HIGH
 
 
 # ---------------------------------------------------------------------------
