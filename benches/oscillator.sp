@@ -1,4 +1,4 @@
-Oscillator bench: frequency, reset pulse and ramp peak with real loads
+Oscillator bench: frequency, reset pulse, delay and current with real loads
 * ---------------------------------------------------------------------------
 * oscillator.sp  oscillator frequency with its real loads
 * ---------------------------------------------------------------------------
@@ -24,7 +24,11 @@ rsupply    supply         vdd  2
 
 * the error amplifier output of the reference sinks straight from vdd
 xbias      vdd 0 ibias_osc ibias_pwm vdd ibias_drv  bias_reference
-xosc       vdd 0 ibias_osc ramp clk                 oscillator
+
+* zero-volt sources sense the oscillator's supply and bias currents
+vosc_vdd   vdd            osc_vdd   0
+vosc_bias  osc_bias       ibias_osc 0
+xosc       osc_vdd 0 osc_bias ramp clk              oscillator
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -53,23 +57,37 @@ cw_gate    gate           0    60f
 * ---------------------------------------------------------------------------
 
 .control
-save v(vdd) v(clk) v(ramp)
-tran 1n 15u
+save v(vdd) v(clk) v(ramp) v(xosc.threshold) i(vosc_vdd) i(vosc_bias)
+tran 2n 9u
 
-* mean over 14 cycles once the reference has settled
-meas tran rail avg v(vdd) from=4u to=15u
+* Five cycles from 4 us, once the reference has settled. They give the
+* frequency of fourteen cycles within 0.03% at tt, slow_cold and fast_hot, in
+* less than half the run time, which counts in the 60 runs of the mismatch
+* row.
+meas tran rail avg v(vdd) from=4u to=9u
 let level = rail/2
 meas tran first_edge when v(clk)=$&level rise=1 td=4u
-meas tran last_edge when v(clk)=$&level rise=15 td=4u
-let frequency_mhz = 14/(last_edge - first_edge)/1e6
+meas tran last_edge when v(clk)=$&level rise=6 td=4u
+let frequency_mhz = 5/(last_edge - first_edge)/1e6
 
-* the eighth pulse of the window
-meas tran pulse_start when v(clk)=$&level rise=8 td=4u
+* pulse, delay and threshold kick of the third cycle
+meas tran previous_edge when v(clk)=$&level rise=2 td=4u
+meas tran pulse_start when v(clk)=$&level rise=3 td=4u
 meas tran pulse_end when v(clk)=$&level fall=1 from=$&pulse_start
 let pulse_ns = (pulse_end - pulse_start)*1e9
+meas tran crossing when v(ramp)=v(xosc.threshold) rise=1 td=$&previous_edge
+let delay_ns = (pulse_start - crossing)*1e9
+meas tran threshold_high max v(xosc.threshold) from=$&previous_edge to=$&pulse_start
+meas tran threshold_low min v(xosc.threshold) from=$&previous_edge to=$&pulse_start
+let kick_mv = (threshold_high - threshold_low)*1e3
+
+* cell current less the bias line that the reference sinks
+meas tran supply avg i(vosc_vdd) from=$&first_edge to=$&last_edge
+meas tran bias avg i(vosc_bias) from=$&first_edge to=$&last_edge
+let current_ua = (supply - bias)*1e6
 
 meas tran ramp_peak_v max v(ramp) from=$&first_edge to=$&last_edge
-print frequency_mhz pulse_ns
+print frequency_mhz pulse_ns delay_ns kick_mv current_ua
 .endc
 
 .end

@@ -14,6 +14,12 @@ xmp_bias   ibias  ibias  vdd    vdd   sg13_hv_pmos w=2u   l=4u   as=0.68p  ad=0.
 xmp_nref   nbias  ibias  vdd    vdd   sg13_hv_pmos w=1u   l=8u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmn_nref   nbias  nbias  vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
+* end dummies of the two mirror rows
+xmn_dummy1 vss    vss    vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmn_dummy2 vss    vss    vss    vss   sg13_hv_nmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmp_dummy1 vdd    vdd    vdd    vdd   sg13_hv_pmos w=2u   l=4u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_dummy2 vdd    vdd    vdd    vdd   sg13_hv_pmos w=2u   l=4u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
 * ---------------------------------------------------------------------------
 * Level shift
 * ---------------------------------------------------------------------------

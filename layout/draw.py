@@ -720,8 +720,9 @@ def bias_reference(block):
 # Devices stand in rows. Each row has a channel below it for the gates and one
 # above it for sources, drains and taps, every terminal reaching its net's
 # Metal3 track by a Metal2 stub. Nets met in more than one channel are joined
-# by Metal4 spines that run over the rows near their terminals. Switching nets
-# are kept apart from the high-impedance ones.
+# by Metal4 spines that run over the rows near their terminals, never over the
+# gate of a matched device. Switching nets are kept apart from the
+# high-impedance ones.
 
 TRACK_PITCH = 0.8
 SPINE_PITCH = 1.2
@@ -729,8 +730,49 @@ DEVICE_GAP  = 0.8
 TAP_GAP     = 1.5
 STRIP_PITCH = 2.0
 
+# space from a matched gate to any spine, and from a device group to its ring
+KEEPOUT_GAP = 0.3
+RING_GAP    = 1.0
+RING_WIDTH  = 0.78
+
+# Fill exclusion in the kit's nofill datatype. Activ is left out, because
+# Magic reads 1/23 as an obstruction that replaces the poly of gates and rppd
+# bodies lying outside diffusion, and extraction then loses those devices.
+NOFILL_DATATYPE = 23
+NOFILL_LAYERS   = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
 def oscillator_router(noisy):
-    return {"tracks": [], "noisy": set(noisy)}
+    return {"tracks": [], "noisy": set(noisy), "keepout": []}
+
+
+def oscillator_nofill(block, left, bottom, right, top):
+    """Mark a matched group or a capacitor so that no fill is placed over it."""
+    box = pya.DBox(left, bottom, right, top)
+    for layer in NOFILL_LAYERS:
+        index = block.layout.layer(LAYERS[layer][0], NOFILL_DATATYPE)
+        block.cell.shapes(index).insert(box)
+
+
+def oscillator_keepout(router, gates):
+    """Keep spines off these gate boxes."""
+    router["keepout"].extend(gates)
+
+
+def oscillator_ring(block, left, bottom, right, top):
+    """A closed ptap ring whose inner edge is the given box; returns its outer box."""
+    outer = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
+    width = round(outer[2] - outer[0], 2)
+    height = round(top - bottom, 2)
+    block.device("ptap1", outer[0], outer[1], w=f"{width}u", l=f"{RING_WIDTH}u")
+    block.device("ptap1", outer[0], top, w=f"{width}u", l=f"{RING_WIDTH}u")
+    block.device("ptap1", outer[0], bottom, w=f"{RING_WIDTH}u", l=f"{height}u")
+    block.device("ptap1", right, bottom, w=f"{RING_WIDTH}u", l=f"{height}u")
+
+    # Metal1 over the corners, which the strips alone leave as notches
+    for side in (outer[0], right):
+        block.box("Metal1", side + 0.14, outer[1] + 0.3, side + RING_WIDTH - 0.14, outer[3] - 0.3)
+    return outer
 
 
 def oscillator_channel(block, router, terminals, base, upward):
@@ -763,8 +805,11 @@ def oscillator_channel(block, router, terminals, base, upward):
     return base + step * (len(nets) + 1)
 
 
-def oscillator_row(block, router, bottom, devices, tap):
-    """One row of MOS devices with its two channels; returns the top."""
+def oscillator_row(block, router, bottom, devices, tap, matched=()):
+    """One row of MOS devices with its two channels; returns the top.
+
+    Devices whose gate net is in matched, the mirror units and the end
+    dummies, keep spines off their gates."""
     kinds = {kind for kind, *_ in devices if kind != "gap"}
     pmos = kinds == {"pmosHV"}
     gate_nets = [unit[5] for unit in devices if unit[0] != "gap"]
@@ -788,6 +833,8 @@ def oscillator_row(block, router, bottom, devices, tap):
         placed = block.device(kind, x, y, w=f"{width}u", l=f"{length}u", ng="1")
         pins = placed.pins()
         poly = placed.gates()[0]
+        if gate in matched:
+            oscillator_keepout(router, [poly])
         up.append((source, pins[0].center().x, pins[0].center().y))
         up.append((drain, pins[1].center().x, pins[1].center().y))
         block.box("GatPoly", poly.left, y - 0.71, poly.right, poly.bottom)
@@ -817,22 +864,24 @@ def oscillator_row(block, router, bottom, devices, tap):
 
 
 def oscillator_comparator(block, router, bottom, pair, load, gain, inputs):
-    """Comparator core: PMOS pair over its NMOS load, wired without tracks.
+    """Comparator core: PMOS pair over its NMOS load inside a ptap ring, wired without tracks.
 
     pair, load and gain are (width, length); inputs names the two pair gates.
     The mirror and stage nets stay inside, so they carry only short Metal2."""
     pair_width, pair_length = pair
     extent = pair_length + 0.68
 
-    # gate channel: the two inputs and vss
+    # gate channel: the two inputs and vss, then the lower side of the ring
     channel_top = bottom + TRACK_PITCH * 4
-    y = channel_top + 1.2
+    ring_bottom = channel_top + 0.4 + RING_WIDTH
+    y = ring_bottom + RING_GAP + 0.71
     down = []
     up = []
 
     # NMOS: mirror diode, stage load, gain device
+    pitch = max(2.5, load[1] + 2.0)
     nmos = []
-    for x, (width, length) in zip((0.0, 2.5, 5.0), (load, load, gain)):
+    for x, (width, length) in zip((0.0, pitch, 2 * pitch), (load, load, gain)):
         nmos.append(block.device("nmosHV", x, y, w=f"{width}u", l=f"{length}u", ng="1"))
     height = max(load[0], gain[0])
     for placed in nmos:
@@ -841,6 +890,7 @@ def oscillator_comparator(block, router, bottom, pair, load, gain, inputs):
     mirror_drain = nmos[0].pins()[1]
     stage_drain = nmos[1].pins()[1]
     gate = [placed.gates()[0] for placed in nmos]
+    oscillator_keepout(router, gate[:2])
 
     # mirror gates joined by a poly bar, its contact strapped to the diode drain
     block.box("GatPoly", gate[0].left, y - 0.71, gate[1].right, y - 0.41)
@@ -861,7 +911,6 @@ def oscillator_comparator(block, router, bottom, pair, load, gain, inputs):
     for placed in nmos:
         source = placed.pins()[0]
         block.box("Metal1", source.left, source.top, source.right, tie_y + 0.2)
-    down.append(("vss", -2.5, tie_y + 0.39))
     block.box("ThickGateOx", -0.62, y - 1.0, nmos[2].box.right + 0.35, y + height + 0.62)
 
     # PMOS pair, each drain straight over its NMOS drain
@@ -875,6 +924,7 @@ def oscillator_comparator(block, router, bottom, pair, load, gain, inputs):
         block.via(top.center().x, top.center().y)
         block.via(drain.center().x, drain.center().y)
         block.vwire("Metal2", drain.center().x, drain.center().y, top.center().y)
+    oscillator_keepout(router, [placed.gates()[0] for placed in pmos])
 
     # Pair gates leave sideways on Metal1, then drop to the channel on Metal2
     # clear of the drain lines.
@@ -898,25 +948,45 @@ def oscillator_comparator(block, router, bottom, pair, load, gain, inputs):
         source = placed.pins()[0]
         block.box("Metal1", source.left, source.top, source.right, tie_top + 0.2)
     up.append(("tail", tie_left + 0.5, tie_top + 0.5))
-    block.box("NWell", tie_left - 0.62, pair_y - 0.62, right_pair + 1.12, tie_top + 1.62)
+    well = (tie_left - 0.62, pair_y - 0.62, right_pair + 1.12, tie_top + 1.62)
+    block.box("NWell", *well)
     block.box("pSD", left - 0.18, pair_y - 0.4, right_pair + 0.18, pair_y + pair_width + 0.4)
     block.box("ThickGateOx", left - 0.62, pair_y - 1.0, right_pair + 0.62,
                     pair_y + pair_width + 0.62)
+
+    # Closed substrate ring about pair and load. The inner tie reaches its
+    # left side on Metal1, and vss leaves from its lower side.
+    inner_left = min(-3.0, well[0]) - RING_GAP
+    inner_right = max(right, well[2], nmos[2].box.right + 0.35) + RING_GAP
+    ring = oscillator_ring(block, inner_left, ring_bottom, inner_right, well[3] + RING_GAP)
+    block.box("Metal1", inner_left - 0.3, tie_y + 0.2, -2.5, tie_y + 0.58)
+    down.append(("vss", ring[0] + 0.5, ring[1] + 0.39))
+    oscillator_nofill(block, *ring)
 
     # gain output rises past the pair to the upper channel
     gain_drain = nmos[2].pins()[1]
     up.append(("gain", gain_drain.center().x, gain_drain.center().y))
 
     oscillator_channel(block, router, down, channel_top, False)
-    return oscillator_channel(block, router, up, tie_top + 2.0, True)
+    return oscillator_channel(block, router, up, ring[3] + 0.4, True)
 
 
 def oscillator_string(block, router, bottom, nodes, length):
-    """Straight rppd strips in series, linked at alternate ends by Metal1."""
+    """Straight rppd strips in series, linked at alternate ends by Metal1, between two ptap strips."""
     count = len(nodes) - 1
+
+    # substrate tie strips along both long sides, joined at the left end
+    tie_left, tie_width = -3.5, round(length + 4.5, 2)
+    low_tie = bottom + 0.2
+    base = low_tie + 0.78 + RING_GAP + 0.2
+    high_tie = base + (count - 1) * STRIP_PITCH + 0.5 + RING_GAP + 0.2
+    for tie_y in (low_tie, high_tie):
+        block.device("ptap1", tie_left, tie_y, w=f"{tie_width}u", l="0.78u")
+    block.vwire("Metal1", -3.0, low_tie + 0.39, high_tie + 0.39)
+
     strips = []
     for index in range(count):
-        y = bottom + (count - 1 - index) * STRIP_PITCH
+        y = base + (count - 1 - index) * STRIP_PITCH
         placed = block.device("rppd", length, y, rotation=90, w="0.5u", l=f"{length}u", b="0")
         strips.append(sorted(placed.pins(), key=lambda box: box.left))
 
@@ -942,14 +1012,10 @@ def oscillator_string(block, router, bottom, nodes, length):
         up.append((nodes[-1], lead, last.center().y))
     else:
         up.append((nodes[-1], last.center().x, last.center().y))
+    up.append(("vss", -3.0, high_tie + 0.39))
+    oscillator_nofill(block, -1.0, base - 0.4, length + 1.0, base + (count - 1) * STRIP_PITCH + 0.9)
 
-    # substrate tie for the resistor bodies
-    tie = block.device("ptap1", first.left - 4.0, first.bottom, w="1u", l="0.78u")
-    tie_pin = tie.pins()[0]
-    up.append(("vss", tie_pin.center().x, tie_pin.center().y))
-
-    top = bottom + (count - 1) * STRIP_PITCH + 0.5
-    return oscillator_channel(block, router, up, top + 1.2, True)
+    return oscillator_channel(block, router, up, high_tie + 0.78 + 1.2, True)
 
 
 def oscillator_capacitors(block, router, bottom, capacitors):
@@ -960,6 +1026,7 @@ def oscillator_capacitors(block, router, bottom, capacitors):
     height = 0.0
     for size, top_net, bottom_net in capacitors:
         block.device("cmim", x, y, w=f"{size}u", l=f"{size}u")
+        oscillator_nofill(block, x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
 
         # bottom plate on Metal5
         block.via(x + 0.5, y + size + 1.6, "Metal2", "Metal5", 2, 2)
@@ -984,10 +1051,16 @@ def oscillator_finish(block, router, ports):
         channels[net] = channels.get(net, 0) + 1
 
     # Each spine stands near the middle of its net's terminals, stepped aside
-    # from spines it would run beside. A switching net keeps three pitches
-    # from a high-impedance one.
+    # from spines it would run beside and from matched gates. A switching net
+    # keeps three pitches from a high-impedance one.
     def noisy(net):
         return net in router["noisy"]
+
+    def over_gate(x, low, high):
+        half = WIDTH["Metal4"] / 2 + KEEPOUT_GAP
+        return any(gate.bottom < high and gate.top > low
+                   and x + half > gate.left and x - half < gate.right
+                   for gate in router["keepout"])
 
     spine_x = {}
     extent = {}
@@ -998,17 +1071,20 @@ def oscillator_finish(block, router, ports):
         target = round(xs[len(xs) // 2] / 0.05) * 0.05
         for step in sorted(range(-400, 401), key=abs):
             x = target + step * SPINE_PITCH / 2
-            clear = True
+            clear = not over_gate(x, low, high)
             for other, other_x in spine_x.items():
+                if not clear:
+                    break
                 other_low, other_high = extent[other]
                 if other_low > high + 1.0 or other_high < low - 1.0:
                     continue
                 distance = SPINE_PITCH * (3 if noisy(net) != noisy(other) else 1)
                 if abs(x - other_x) < distance - 1e-6:
                     clear = False
-                    break
             if clear:
                 break
+        else:
+            raise RuntimeError(f"no place for the Metal4 spine of {net}")
         spine_x[net] = x
         extent[net] = (low, high)
 
@@ -1033,7 +1109,7 @@ def oscillator_finish(block, router, ports):
 # oscillator
 # ---------------------------------------------------------------------------
 
-def oscillator(block, threshold_length=281.0):
+def oscillator(block, threshold_length=264.0):
     router = oscillator_router(["gain", "clkb1", "clkb2", "clk"])
 
     # C_r and the threshold filter
@@ -1044,35 +1120,45 @@ def oscillator(block, threshold_length=281.0):
     y = oscillator_string(block, router, y, nodes, threshold_length)
 
     # comparator
-    y = oscillator_comparator(block, router, y, (2.0, 1.0), (0.5, 0.5), (1.0, 0.45),
+    y = oscillator_comparator(block, router, y, (8.0, 1.0), (0.5, 2.0), (1.0, 0.45),
                               ("ramp", "threshold"))
 
     # clock buffer and reset switch
     unit = "nmosHV"
     y = oscillator_row(block, router, y, [
-        (unit, 0.5, 0.45, "vss", "clkb1",  "gain"),
+        (unit, 1.0, 0.45, "vss", "clkb1",  "gain"),
         (unit, 1.0, 0.45, "vss", "clkb2",  "clkb1"),
         (unit, 2.0, 0.45, "vss", "clk",    "clkb2"),
         (unit, 2.0, 0.45, "vss", "ramp",   "clk"),
     ], "vss")
 
-    # clock buffer, then the current mirror with the diode in the middle
+    # Clock buffer and the pull-up of gain beside it, then the current mirror
+    # between end dummies. I_c (A) and I_th (B) stand A B diode B A, so both
+    # share the diode's centroid.
     unit = "pmosHV"
     y = oscillator_row(block, router, y, [
         (unit, 1.0, 0.4, "vdd", "clkb1",     "gain"),
         (unit, 2.0, 0.4, "vdd", "clkb2",     "clkb1"),
         (unit, 4.0, 0.4, "vdd", "clk",       "clkb2"),
+        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
         ("gap", 1.0),
+        (unit, 2.0, 4.0, "vdd", "vdd",       "vdd"),
         (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
         (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
-        (unit, 2.0, 4.0, "vdd", "ramp",      "ibias"),
-        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
+        (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
+        (unit, 2.0, 8.0, "vdd", "ramp",      "ibias"),
+        (unit, 2.0, 8.0, "vdd", "threshold", "ibias"),
         (unit, 2.0, 4.0, "vdd", "ibias",     "ibias"),
-        (unit, 2.0, 4.0, "vdd", "gain",      "ibias"),
-        (unit, 2.0, 4.0, "vdd", "threshold", "ibias"),
+        (unit, 2.0, 8.0, "vdd", "threshold", "ibias"),
+        (unit, 2.0, 8.0, "vdd", "ramp",      "ibias"),
         (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
         (unit, 2.0, 4.0, "vdd", "tail",      "ibias"),
-    ], "vdd")
+        (unit, 2.0, 4.0, "vdd", "vdd",       "vdd"),
+    ], "vdd", matched=("ibias", "vdd"))
 
     oscillator_finish(block, router, ["vdd", "vss", "ibias", "ramp", "clk"])
 
@@ -1088,36 +1174,41 @@ def pwm_comparator(block):
     nodes = ["shift", "rs4", "rs3", "rs2", "rs1", "source"]
     y = oscillator_string(block, router, 0.0, nodes, 220.0)
 
-    # output, sink mirror with its diode in the middle, follower
+    # output, sink mirror with its diode in the middle between end dummies,
+    # follower
     unit = "nmosHV"
     y = oscillator_row(block, router, y, [
         (unit, 1.0,  0.45, "vss",    "set",    "gain"),
         ("gap", 1.0),
+        (unit, 1.0,  4.0,  "vss",    "vss",    "vss"),
         (unit, 1.0,  4.0,  "vss",    "shift",  "nbias"),
         (unit, 1.0,  4.0,  "vss",    "nbias",  "nbias"),
         (unit, 1.0,  4.0,  "vss",    "shift",  "nbias"),
+        (unit, 1.0,  4.0,  "vss",    "vss",    "vss"),
         ("gap", 1.0),
         (unit, 10.0, 1.0,  "source", "vdd",    "vc"),
-    ], "vss")
+    ], "vss", matched=("nbias", "vss"))
 
     # comparator
     y = oscillator_comparator(block, router, y, (1.0, 0.4), (0.4, 0.5), (0.4, 0.5),
                               ("ramp", "shift"))
 
-    # output, then the current mirror with the diode in the middle and the
-    # quarter unit
+    # output, then the current mirror with the diode in the middle between
+    # end dummies, and the quarter unit
     unit = "pmosHV"
     y = oscillator_row(block, router, y, [
         (unit, 2.0, 0.4, "vdd", "set",   "gain"),
         ("gap", 1.0),
+        (unit, 2.0, 4.0, "vdd", "vdd",   "vdd"),
         (unit, 2.0, 4.0, "vdd", "tail",  "ibias"),
         (unit, 2.0, 4.0, "vdd", "gain",  "ibias"),
         (unit, 2.0, 4.0, "vdd", "ibias", "ibias"),
         (unit, 2.0, 4.0, "vdd", "tail",  "ibias"),
         (unit, 2.0, 4.0, "vdd", "tail",  "ibias"),
+        (unit, 2.0, 4.0, "vdd", "vdd",   "vdd"),
         ("gap", 1.5),
         (unit, 1.0, 8.0, "vdd", "nbias", "ibias"),
-    ], "vdd")
+    ], "vdd", matched=("ibias", "vdd"))
 
     oscillator_finish(block, router, ["vdd", "vss", "ibias", "ramp", "vc", "set"])
 
