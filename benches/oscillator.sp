@@ -72,11 +72,11 @@ let frequency_mhz = 5/(last_edge - first_edge)/1e6
 
 * pulse, delay and threshold kick of the third cycle
 meas tran previous_edge when v(clk)=$&level rise=2 td=4u
+let crossing = 0
 meas tran pulse_start when v(clk)=$&level rise=3 td=4u
 meas tran pulse_end when v(clk)=$&level fall=1 from=$&pulse_start
 let pulse_ns = (pulse_end - pulse_start)*1e9
 meas tran crossing when v(ramp)=v(xosc.threshold) rise=1 td=$&previous_edge
-let delay_ns = (pulse_start - crossing)*1e9
 meas tran threshold_high max v(xosc.threshold) from=$&previous_edge to=$&pulse_start
 meas tran threshold_low min v(xosc.threshold) from=$&previous_edge to=$&pulse_start
 let kick_mv = (threshold_high - threshold_low)*1e3
@@ -87,7 +87,17 @@ meas tran bias avg i(vosc_bias) from=$&first_edge to=$&last_edge
 let current_ua = (supply - bias)*1e6
 
 meas tran ramp_peak_v max v(ramp) from=$&first_edge to=$&last_edge
-print frequency_mhz pulse_ns delay_ns kick_mv current_ua
+print frequency_mhz pulse_ns kick_mv current_ua
+
+* Far outside its range (V_H halved at fast_hot) the comparator trips before
+* the ramp reaches the threshold, and then no delay is printed.
+let crossing_found = crossing
+if crossing_found > 0
+  let delay_ns = (pulse_start - crossing)*1e9
+  print delay_ns
+else
+  echo "delay: the ramp never crossed the threshold before the clock edge"
+end
 .endc
 
 .end
