@@ -56,7 +56,7 @@ CHECKED = {
     "supply_current_ua":     (6.0,   19.0),
     "gate_charge_pc":        (1.8,   3.2),
     "switch_ohms":           (2.7,   6.0),
-    "switch_capacitance_pf": (0.3,   1.2),
+    "switch_capacitance_pf": (0.15,  0.35),
     "temperature_c":         (-40.0, 105.0),
     "vref_v":                (1.14,  1.26),
 }
