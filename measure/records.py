@@ -15,14 +15,21 @@ class RecordError(Exception):
     """A record that is missing, garbled or too short to measure."""
 
 
+# The records and figures that a run of the generators rewrites do not count
+# as a change of the sources they were made from.
+OUTPUTS = [":(exclude)doc/records", ":(exclude)doc/figures"]
+
+
 def revision():
     """Revision of the work tree, for the first lines of a record that the project writes."""
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *OUTPUTS],
+                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise RecordError(f"git describe failed: {error}") from None
-    return result.stdout.strip()
+    return f"{head}-dirty" if changed else head
 
 
 def finite(text):

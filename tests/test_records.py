@@ -2,6 +2,7 @@
 # test_records.py  wrdata records, good and garbled
 # ---------------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -30,6 +31,29 @@ def test_reads_named_columns():
 def test_bad_records_fail_with_a_reason(case, message):
     with pytest.raises(records.RecordError, match=message):
         records.read_record(CASES / case, NAMES)
+
+
+def init_repository(path):
+    for command in (["init", "-q"], ["-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q",
+                                     "--allow-empty", "-m", "start"]):
+        subprocess.run(["git", *command], cwd=path, check=True, capture_output=True)
+
+
+def test_revision_is_dirty_for_sources_not_for_records(monkeypatch, tmp_path):
+    init_repository(tmp_path)
+    for name in ("doc/records/a.csv", "measure/a.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("one\n")
+    subprocess.run(["git", "add", "."], cwd=tmp_path, check=True)
+    subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "files"],
+                   cwd=tmp_path, check=True)
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    clean = records.revision()
+    assert clean and not clean.endswith("-dirty")
+    (tmp_path / "doc/records/a.csv").write_text("two\n")
+    assert records.revision() == clean
+    (tmp_path / "measure/a.py").write_text("two\n")
+    assert records.revision() == clean + "-dirty"
 
 
 def test_revision_names_the_work_tree(monkeypatch, tmp_path):
