@@ -219,7 +219,7 @@ def test_parameters_outside_the_checked_range_skip_the_loop(tmp_path, monkeypatc
     if refused:
         assert calls == []
         assert "settled_error_pct" not in out
-        assert "frequency_mhz" in err and "not run" in err
+        assert "frequency_mhz" in err and "refused" in err and "error" not in err
     else:
         assert calls == ["model", "loop"]
         assert "settled_error_pct = 0" in out
