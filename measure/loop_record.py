@@ -18,6 +18,8 @@ import records  # noqa: E402
 LOOP_FIGURES = ("vout_error_pct", "late_error_pct", "release_peak_pct", "efficiency_pct", "ripple_pct",
                 "vc_window_v", "idle_ns", "window_start_us", "window_end_us", "phase_margin_deg")
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
+# a figure that the bench's post script declined to give, with its reason
+NOTE_LINE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*: no figure, because ")
 
 
 class FigureError(Exception):
@@ -80,7 +82,7 @@ def read_figures(path, required=LOOP_FIGURES):
         raise FigureError(f"{path}: no such figure list")
     figures = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip():
+        if not line.strip() or NOTE_LINE.match(line.strip()):
             continue
         match = FIGURE_LINE.match(line.strip())
         if not match:

@@ -72,12 +72,13 @@ class Run:
         """Margin estimate after the step, or none where the fit refuses the response.
 
         A refused fit leaves the figure out, so its row fails while the other figures of the run
-        are still judged.
+        are still judged. The refusal is no error line, because signoff voids every figure of a
+        run whose post script prints one.
         """
         try:
             return {"phase_margin_deg": margin.phase_margin(*self.step_response(step))}
         except margin.FitError as error:
-            print(f"error: phase_margin_deg: {error}", file=sys.stderr)
+            print(f"phase_margin_deg: no figure, because {error}", file=sys.stderr)
             return {}
 
 

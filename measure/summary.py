@@ -27,6 +27,10 @@ FIGURES = [
 ]
 
 
+# The margin fit may refuse a record, which the loop bench then prints no figure for.
+OPTIONAL = {"phase_margin_deg"}
+
+
 class SummaryError(Exception):
     """A run folder that lacks a figure or a netlist."""
 
@@ -50,14 +54,15 @@ def summary(folder, corner, vin):
     folder = Path(folder)
     run = folder / "spec" / "loop" / f"{corner}_vin_{vin:g}" / "post.log"
     try:
-        figures = loop_record.read_figures(run, [name for name, _, _ in FIGURES])
+        figures = loop_record.read_figures(run, [name for name, _, _ in FIGURES if name not in OPTIONAL])
     except loop_record.FigureError as error:
         raise SummaryError(str(error)) from None
     lines = [f"LUBRO closed loop at {corner}, {vin:g} V harvester, 10 kohm load ({run.parent})", "",
              "Netlists of this run:"]
     lines += [f"  {cell:<18} {kind}" for cell, kind in netlists(folder).items()]
     lines += ["", f"  {'figure':<62} {'value':>10}  unit"]
-    lines += [f"  {text:<62} {figures[name]:>10.4g}  {unit}" for name, text, unit in FIGURES]
+    lines += [f"  {text:<62} {figures[name]:>10.4g}  {unit}" if name in figures else
+              f"  {text:<62} {'none':>10}  (the fit was refused)" for name, text, unit in FIGURES]
     lines += ["", "This is one run at one corner and input. The rows of the specification are judged",
               "over every corner and input by `make test`."]
     return "\n".join(lines)

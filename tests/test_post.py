@@ -113,6 +113,17 @@ def test_phase_margin_of_a_known_ringing(tmp_path):
     assert figures(record, tmp_path, ring=False)["phase_margin_deg"] == pytest.approx(margin.margin_from_damping(zeta), abs=3)
 
 
+def test_a_refused_margin_fit_leaves_the_other_figures(tmp_path, capsys):
+    # a flat output after the step gives the fit nothing to explain
+    record = Record()
+    record.current[:] = 1e-3
+    result = figures(record, tmp_path, ring=False)
+    assert "phase_margin_deg" not in result
+    assert result["vout_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    err = capsys.readouterr().err
+    assert "phase_margin_deg: no figure" in err and "error" not in err
+
+
 def test_fewer_than_200_edges_after_release_give_no_figure(tmp_path):
     record = Record(frequency=1.5e6, stop=150e-6, step=140e-6)
     path = record.write(tmp_path / "loop.data")

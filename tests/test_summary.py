@@ -52,3 +52,24 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_another_input_is_another_folder():
     with pytest.raises(summary.SummaryError, match="tt_vin_0.35"):
         summary.summary(CASES, "tt", 0.35)
+
+
+def test_a_refused_margin_is_said_plainly(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES, folder)
+    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("phase")))
+    line = next(line for line in summary.summary(folder, "tt", 0.5).splitlines() if "phase margin" in line)
+    assert "none" in line and "refused" in line
+
+
+def test_a_declined_figure_line_is_passed_over_and_others_still_parse(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES, folder)
+    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
+    kept = [line for line in log.read_text().splitlines() if not line.startswith("phase")]
+    log.write_text("phase_margin_deg: no figure, because the fit leaves the margin undecided\n" + "\n".join(kept))
+    assert "62.13" in summary.summary(folder, "tt", 0.5)
+    log.write_text("phase_margin_deg: the fit failed\n" + "\n".join(kept))
+    with pytest.raises(summary.SummaryError, match="not a figure"):
+        summary.summary(folder, "tt", 0.5)
