@@ -10,7 +10,7 @@ LUBRO boost controller for thermoelectric harvesters
 
 LUBRO is a voltage-mode PWM controller for a discontinuous-conduction boost converter on IHP
 SG13G2. It holds a 1.8 V storage rail from a thermoelectric harvester of 0.35 to 0.65 V
-open-circuit voltage, switches at 2 MHz and draws 10.8 uA at typical. An error amplifier compares
+open-circuit voltage, switches at 2 MHz and draws 11.3 uA at typical. An error amplifier compares
 the divided rail with a 1.2 V reference and moves the level that the oscillator's ramp is compared
 against, so the switch on-time follows the input, the load and the silicon. Every device is
 sg13_hv, every block runs from the output rail, and nothing is trimmed.
@@ -21,7 +21,7 @@ cold start, which LUBRO does not contain.
 
 A real-number SystemVerilog model of the controller and the bench power stage (section 10) takes
 its parameters from block simulations at each corner and matches the transistors' settled output
-within 0.005%.
+within 0.01%.
 
 2 Block diagram
 ---------------
@@ -44,7 +44,7 @@ the set input for about 64 ns after each clock, which bounds the duty near 0.84.
                         bias_reference --> ibias_osc, _pwm, _ea, _drv
 
 The blocks are listed in the next table with their supply-current budgets at typical on the 1.8 V
-rail. The whole controller measures 10.81 uA against the 12.6 uA that the budgets add up to.
+rail. The whole controller measures 11.33 uA against the 12.6 uA that the budgets add up to.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,75 @@ The top cell lubro has six pins.
      - ground
      - Ground of every block and the switch source
 
+The next table gives the voltage range of each pin in operation. The rail is the regulated
+output, so every signal pin is referred to vout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Pin
+     - Range
+     - Condition
+   * - vout
+     - 1.6 to 2.0 V
+     - Range over which the blocks are specified alone. In the loop it is regulated to 1.8 V.
+   * - vdrv
+     - equal to vout
+     - The driver taper has no level shifter, so vdrv must not differ from vout by more than a
+       few tens of millivolts.
+   * - sw
+     - -0.3 V to vout + 0.4 V
+     - The switch node swings from the switch's on-drop to one rectifier drop above the rail, and
+       rings about the input to about -0.25 V after the rectifier stops.
+   * - vref
+     - 1.2 V
+     - Sets the output at 1.5 times VREF. It drives the gate of one 100 um by 3 um input device
+       (about 1 pF) and draws no DC current. An error of VREF moves the output by the same
+       share, and noise on VREF below the crossover near 25 kHz passes to the output multiplied
+       by 1.5. The output accuracy in section 5 takes VREF as exact.
+   * - en
+     - 0 V or vout
+     - A CMOS input with no pull resistor, so it must be driven and never left open. Low is
+       below 0.5 V and high is above vout - 0.4 V. At tt on a 1.8 V rail the driver's latch is
+       released at 0.86 V and the amplifier's pull-up lets go of VC at 1.05 V, so an EN edge
+       slower than a clock period can start the driver before VC has left the rail, which gives
+       zero duty and is harmless (benches/enable.sp, schematic, `signoff sim corners/records.toml
+       enable --corner tt --schematic`). The DC sweep of that bench found no operating point at
+       slow_cold, and at fast_hot VC did not leave the rail by 50 mV with VREF 20 mV high, so
+       those two corners give no threshold. A low EN holds the switch off within the driver's
+       delay (about 3 ns), pulls VC to vout and charges C1 to it. A rising EN starts switching
+       at the next clock whose ramp crosses the PWM level.
+
+Absolute maximum ratings follow from the kit's device ratings (SG13G2 Process Specification,
+sections 2.4, 2.5 and 2.12). LUBRO contains no ESD protection, so every pin must be protected at
+the level above it. Stresses beyond these can damage the devices. Operation is specified only
+under the conditions of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Rating
+     - Value
+     - Source
+   * - vout and vdrv to vss
+     - 3.3 V
+     - Largest gate voltage of the sg13_hv devices, for L of at least 0.45 um (NMOS) and 0.4 um
+       (PMOS)
+   * - sw to vss
+     - 5.3 V
+     - Least drain breakdown of the sg13_hv NMOS (BVDSS, 10 by 0.45 um)
+   * - vref, en to vss
+     - -0.3 V to vout + 0.3 V
+     - Junctions of the input devices and the EN switches stay off
+   * - Voltage across a cmim capacitor
+     - 15 V
+     - Least MIM breakdown
+   * - Junction temperature
+     - -40 to 105 C
+     - Range of the corners that were simulated
+
 4 Operating conditions
 ----------------------
 
@@ -148,12 +217,37 @@ The corners are tt at 27 C and 1.8 V, slow_cold (ss, wcs passives, -40 C, 1.6 V)
 (ff, bcs passives, 105 C, 2.0 V). The closed loop regulates its own rail, so its corners differ in
 process and temperature only.
 
+Outside these conditions the controller behaves as follows.
+
+Low or collapsed rail
+   The controller runs from the rail it regulates. With the rail below 1.8 V, FB lies below VREF,
+   the amplifier pulls VC down and the converter switches at its highest duty (about 0.84) until
+   the rail recovers. The clock and the driver still run with the rail held at 1.2 V (1.83 MHz at
+   tt, quiescent bench at vdd 1.2 V), and at 1.0 V the clock stops (`signoff sim
+   signoff/lubro.toml quiescent --corner tt --at vdd=1.0,1.2,1.4`, extracted core). A rail that
+   collapses below the lowest working level therefore stays down, because LUBRO has no cold
+   start of its own. The bench pre-charge to 1.75 V stands in for it.
+
+Input above 0.65 V
+   The duty falls with the input and the loop still regulates. The model's sweep holds the output
+   at 10 kohm within 0.1% up to 0.70 V at every corner (doc/records/sweep_CORNER.csv). Above
+   that nothing was simulated. The switch node rises to one rectifier drop above the rail
+   whatever the input, so the input only sets the peak coil current, which grows with it.
+
+Continuous conduction
+   The specified cases run discontinuous once the loop has settled, but not always just after
+   the release. At fast_hot and 0.35 V the first cycles after the release run continuous for a
+   few cycles while VC slews down (idle_ns of the loop bench, taken from the release to the end
+   of the run). 10 kohm with the 180 uA sink at 0.35 V, a case outside the specified ones, is
+   continuous at fast_hot by the highest-load table of section 9.
+
 5 Electrical characteristics
 ----------------------------
 
 The table gives the least, typical (tt) and greatest figure of each row of the specification
 over the corners and inputs of that row. Every figure comes from `signoff run
-signoff/lubro.toml` or, where the block is named, from `signoff run signoff/NAME.toml`. The five
+signoff/lubro.toml` or, where the block is named, from `signoff run signoff/NAME.toml`, in the
+CI run of revision 659a38a, whose circuits, layout and benches are those of this revision. The five
 core blocks are simulated from their extracted layouts and the gate driver and power switch from
 their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samples at tt.
 
@@ -168,32 +262,32 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - Limit
      - Run and source
    * - Output error, every corner, 0.35 and 0.65 V (%)
-     - -0.028
-     - +0.028
-     - +0.110
+     - -0.046
+     - +0.002
+     - +0.049
      - within 4
      - loop, extracted core
    * - Output error, typical, 0.35 and 0.65 V (%)
-     - -0.003
+     - -0.019
      -
-     - +0.028
+     - +0.002
      - within 2
      - loop at tt, extracted core
    * - Output error, typical, 0.5 V (%)
      -
-     - -0.008
+     - -0.025
      -
      -
-     - `make` (loop at tt), extracted core
+     - loop at tt, 0.5 V, extracted core
    * - Amplifier offset and divider mismatch, 3 sigma (mV)
      -
-     - 6.45
+     - 6.30
      -
      - at most 10
      - offset, extracted amplifier and divider
    * - Amplifier offset alone, 3 sigma (mV)
      -
-     - 6.02
+     - 4.84
      -
      - at most 10
      - error_amplifier configuration, extracted
@@ -204,27 +298,28 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - at most 10
      - feedback_divider configuration, extracted
    * - Oscillator frequency, every rail 1.6 to 2.0 V (MHz)
-     - 1.603
-     - 1.921
-     - 2.318
+     - 1.639
+     - 1.938
+     - 2.324
      - 1.5 to 2.5
      - oscillator, extracted core
    * - Start-up, first full-swing clock after a 5 us ramp (us)
-     - 5.01
-     - 5.37
-     - 6.01
+     - 5.12
+     - 5.35
+     - 5.93
      - at most 20
      - startup, extracted core
    * - Controller current, divider included, gate charge excluded (uA)
-     -
-     - 10.81
-     -
-     - at most 16
-     - quiescent at tt, extracted core
+     - 8.13
+     - 11.33
+     - 15.90
+     - at most 16 at tt
+     - quiescent at tt; slow_cold and fast_hot from the model bench's quiescent deck on a 1.8 V
+       rail (`make model`), extracted core
    * - Load-step droop, 180 to 360 uA at 0.5 V (%)
-     - 0.42
-     - 0.50
-     - 0.62
+     - 0.33
+     -
+     - 0.56
      - under 3
      - loadstep, extracted core
    * - Load-step recovery into 2% (us)
@@ -233,39 +328,41 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - 0
      - at most 50
      - loadstep, extracted core
-   * - Cycle-mean ripple after recovery (%)
-     - 0.43
-     - 0.43
-     - 0.52
+   * - Cycle-mean ripple after the droop's lowest point (%)
+     - 0.45
+     -
+     - 0.48
      - under 1
      - loadstep, extracted core
    * - Phase margin, step estimate, 0.35 and 0.65 V (deg)
-     - 67.8
-     - 76.3
-     - 76.3
+     - 49.0
+     -
+     - 63.4
      - at least 45
      - loop, extracted core
    * - Phase margin, step estimate, 360 uA (deg)
-     - 69.1
-     - 76.3
-     - 76.3
+     - 56.2
+     -
+     - 61.4
      - at least 45
      - loadstep, extracted core
    * - Model against transistors, settled output at 0.5 V (%)
-     - +0.002
+     - +0.001
      - +0.004
-     - +0.004
+     - +0.006
      - within 1
      - model, model and extracted core
    * - Efficiency at 0.5 V into 10 kohm (%), stretch row
      -
-     - 62.1
+     - 61.7
      -
      - at least 60
      - loop at tt, extracted core
 
-A step estimate of 76.3 degrees means that the response did not ring, so it is a lower bound.
-The loop gain measured by tones (section 8) gives 65.8 degrees at typical and 0.5 V.
+The phase margins are estimates. The cycle means after the load step are fitted to the response
+of a loop of the known structure, and the margin of the fitted loop is reported, taken low where
+several fits explain the record. At 0.5 V and 10 kohm the estimate reads 0.8 to 3.4 degrees
+below the loop gain measured by tones on the reference at tt, slow_cold and fast_hot (section 8).
 
 The project adds the rows below for faults found in the design review.
 
@@ -280,9 +377,9 @@ The project adds the rows below for faults found in the design review.
      - Limit
      - Run and source
    * - Release overshoot above 1.8 V at tt (%)
-     - 0.061
+     - 0.039
      -
-     - 0.069
+     - 0.041
      - at most 2
      - loop at tt, extracted core
    * - Highest duty, VC below the ramp floor
@@ -292,9 +389,9 @@ The project adds the rows below for faults found in the design review.
      - 0.75 to 0.92
      - driver, extracted comparator, schematic driver
    * - Frequency taken by the model, 1.8 V rail (MHz)
-     - 1.610
-     - 1.921
-     - 2.317
+     - 1.640
+     - 1.937
+     - 2.320
      - 1.5 to 2.5
      - model, extracted core
 
@@ -314,27 +411,27 @@ extracted netlist, given in the next table.
      - start-up of the reference current (us)
      - at most 20
      - 5.51 to 6.49
-     - 7,651
+     - 7,953
    * - oscillator
      - frequency (MHz)
      - 1.5 to 2.5
-     - 1.61 to 2.32
-     - 26,607
+     - 1.639 to 2.324, and 1.565 to 2.380 at 3 sigma of 30 samples
+     - 28,997
    * - pwm_comparator
      - delay into the gate driver (ns)
      - at most 20
-     - 12.3 to 14.2
-     - 14,614
+     - 10.37 to 11.16
+     - 16,642
    * - error_amplifier
      - input offset, 3 sigma (mV)
      - at most 10
-     - 6.02
-     - 53,139
+     - 4.84
+     - 58,903
    * - feedback_divider
      - ratio error at the input, 3 sigma (mV)
      - at most 10
      - 3.10
-     - 4,055
+     - 4,833
 
 6 Typical performance curves
 ----------------------------
@@ -396,55 +493,55 @@ The model's breakdown at the same point is given beside it (model bench at tt).
      - Share of source
      - Model (uW)
    * - Power from the open-circuit harvester
-     - 521.4
+     - 525.0
      - 100%
-     - 533.9
+     - 537.5
    * - Harvester resistance, 5 ohm
      - 15.0
      - 2.9%
-     - 15.5
+     - 15.6
    * - Coil resistance, 0.5 ohm
      - 1.5
      - 0.3%
-     - 1.5
+     - 1.6
    * - Core loss, 5.53 kohm
-     - 68.7
-     - 13.2%
      - 69.2
+     - 13.2%
+     - 69.7
    * - Rectifier
-     - 65.2
+     - 65.6
      - 12.5%
-     - 65.0
+     - 65.4
    * - Switch, conduction and turn-on charge
-     - 11.3
+     - 11.4
      - 2.2%
-     - 10.3
+     - 10.4
    * - Gate charge and driver
-     - 7.6
+     - 7.7
      - 1.5%
      - 8.3
    * - Controller and divider
-     - 20.7
-     - 4.0%
-     - 19.4
+     - 21.6
+     - 4.1%
+     - 20.4
    * - Rise of the stored energy
-     - 7.5
-     - 1.4%
-     - 7.2
+     - 9.1
+     - 1.7%
+     - 8.8
    * - Switch node, not assigned
      - 0.0
      - 0.0%
-     - 13.3
+     - 13.4
    * - Load, 10 kohm
-     - 324.0
-     - 62.1%
-     - 324.0
+     - 323.8
+     - 61.7%
+     - 323.9
 
-The efficiency is 62.1% on transistors and 60.7% on the model. The model loses 13 uW that the
+The efficiency is 61.7% on transistors and 60.2% on the model. The model loses 13 uW that the
 transistors do not, because its backward-Euler step damps the switch-node charge at every switch
 edge and in the ring after the rectifier stops. The core loss is as large as the rectifier loss,
 because the 5.53 kohm across the coil sees about 1.3 V while the rectifier conducts. The
-controller draws 11.5 uA from the rail in the loop against 10.8 uA in the quiescent bench. The
+controller draws 12.0 uA from the rail in the loop against 11.3 uA in the quiescent bench. The
 difference was not analysed further.
 
 8 Loop stability
@@ -466,28 +563,28 @@ The table compares the two at those four tones.
      - Model abs(T) (dB)
      - Model phase (deg)
    * - 10 kHz
-     - 9.21
-     - -120.6
-     - 8.89
-     - -121.6
+     - 9.93
+     - -120.0
+     - 9.73
+     - -121.8
    * - 20 kHz
-     - 2.24
-     - -113.6
-     - 2.05
-     - -111.6
+     - 2.94
+     - -113.8
+     - 2.90
+     - -111.9
    * - 40 kHz
-     - -4.46
-     - -115.3
-     - -4.40
-     - -110.6
+     - -3.79
+     - -115.2
+     - -3.53
+     - -110.5
    * - 80 kHz
-     - -11.75
-     - -134.6
-     - -11.35
-     - -123.8
+     - -11.09
+     - -134.5
+     - -10.59
+     - -123.7
 
-The transistors cross over at 25.2 kHz with a phase margin of 65.8 degrees. The model's
-single-tone sweep crosses over at 23.9 kHz with 68.3 degrees. The transistors show 5 and 11
+The transistors cross over at 27.1 kHz with a phase margin of 65.6 degrees. The model's
+single-tone sweep crosses over at 26.1 kHz with 68.5 degrees. The transistors show 5 and 11
 degrees more lag than the model at 40 and 80 kHz. The model has no pole in the amplifier besides
 C2 and none in the comparator, so these are the first places to look. With several
 tones, second-order products of the modulator fall on other tones. On the model this moves abs(T)
@@ -495,6 +592,10 @@ by 0.1 to 0.3 dB near 10 kHz for the four-tone set, which is why the model's swe
 run. Below crossover the loop has the amplifier's integrator, the converter's pole (about
 320 Hz by the averaged model of the design plan) and the R1 C1 zero near 6 kHz, and the C2 pole near
 190 kHz adds lag above it.
+
+The tone bench was also run at slow_cold and fast_hot, before the oscillator and layout repairs of
+this revision. It gave 32.7 kHz with 62.4 degrees and 19.7 kHz with 65.0 degrees, and the step
+estimate of the loop bench at 0.5 V read 0.8 and 2.4 degrees lower (design notes, section 8.2).
 
 9 Application information
 -------------------------
@@ -519,8 +620,10 @@ Storage capacitor
    with about 66 degrees. These two cases were estimated, not simulated.
 
 Harvester and input
-   The specified cases (0.35 to 0.65 V, 10 kohm with or without the 180 uA sink) are all
-   discontinuous. Heavier loads are given by the model's sweep in the table below, at tt. The
+   The specified cases (0.35 to 0.65 V at 10 kohm, and 0.5 V with the 180 uA sink) run
+   discontinuous once the loop has settled, and the first cycles after the release can run
+   continuous (section 4). 10 kohm with the sink at 0.35 V is not a specified case, and it is
+   continuous at fast_hot by the table below (0.36 mA against 0.32 mA). Heavier loads are given by the model's sweep in the table below, at tt. The
    output holds 4% down to the first load given, but beyond the heaviest discontinuous load the
    loop, which is compensated for discontinuous conduction, can break into a limit cycle. At
    0.65 V and tt the cycle-mean ripple rises from 0.4% at 1.5 kohm to 1.7% at 1.2 kohm and 9% at
@@ -616,7 +719,7 @@ Icarus Verilog with its parameters on the command line. Each block is written as
 
 The parameters are measured at each corner by the model bench (the decks in benches/model, driven by
 measure/model_bench.py) on the same extracted netlists that the transistor runs use, on a 1.8 V
-rail. The next table gives them.
+rail. The next table gives them, from `make model` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -627,29 +730,29 @@ rail. The next table gives them.
      - slow_cold
      - fast_hot
    * - frequency_mhz
-     - 1.921
-     - 1.610
-     - 2.317
+     - 1.937
+     - 1.639
+     - 2.320
    * - ramp_slope_v_per_us
-     - 1.175
-     - 0.777
-     - 1.785
+     - 1.069
+     - 0.720
+     - 1.593
    * - clock_pulse_ns
-     - 14.6
-     - 19.1
-     - 11.5
+     - 9.6
+     - 12.7
+     - 7.5
    * - pwm_delay_ns
-     - 13.2
-     - 13.9
-     - 12.3
+     - 10.7
+     - 11.0
+     - 10.3
    * - level_shift_v (at VC 1.28 V)
-     - 0.836
+     - 0.835
      - 0.884
-     - 0.780
+     - 0.779
    * - level_shift_gain
-     - 0.783
-     - 0.771
-     - 0.784
+     - 0.785
+     - 0.807
+     - 0.785
    * - blanking_ns
      - 63.6
      - 90.8
@@ -683,17 +786,17 @@ rail. The next table gives them.
      - 1.25
      - 2.43
    * - r1_kohm, c1_pf, c2_pf
-     - 718, 37.0, 1.17
-     - 780, 40.6, 1.27
-     - 658, 33.3, 1.07
+     - 712, 37.0, 1.18
+     - 772, 40.6, 1.28
+     - 653, 33.3, 1.08
    * - divider_ratio
      - 0.66666
      - 0.66666
      - 0.66666
    * - supply_current_ua
-     - 10.83
-     - 7.77
-     - 15.22
+     - 11.33
+     - 8.13
+     - 15.90
 
 The model matches the transistors as the next table shows, at 0.5 V and 10 kohm over cycles 150
 to 200 after release (`make model`, then `python3 model/compare.py --runs
@@ -709,23 +812,23 @@ build/signoff/model/spec/model`, doc/records/model_agreement.csv).
      - Efficiency, transistors and model (%)
      - VC, transistors and model (V)
    * - tt
-     - 1.79986
-     - 1.79993
-     - 62.1, 60.7
-     - 1.150, 1.156
+     - 1.79955
+     - 1.79962
+     - 61.7, 60.2
+     - 1.118, 1.120
    * - slow_cold
-     - 1.79952
-     - 1.79960
-     - 60.9, 59.5
-     - 1.134, 1.139
+     - 1.79924
+     - 1.79935
+     - 60.5, 59.1
+     - 1.109, 1.118
    * - fast_hot
-     - 1.80061
-     - 1.80064
-     - 63.1, 61.6
-     - 1.163, 1.167
+     - 1.80017
+     - 1.80018
+     - 62.5, 61.1
+     - 1.127, 1.120
 
-At 0.45 V, an input that no CI row uses, the transistor loop settles at 1.79989 V and the model at
-1.79995 V (doc/records/model_045.csv). One model run of 130 us takes about 7 s.
+At 0.45 V, an input that no CI row uses, the transistor loop settles at 1.79955 V and the model at
+1.79963 V (doc/records/model_045.csv). One model run of 130 us takes about 7 s.
 
 To run the model, measure the parameters first and then call the runner:
 
@@ -750,23 +853,23 @@ divider are in common centroid with dummies. The areas are given in section 5.
 
 .. figure:: figures/layout_bias_reference.png
 
-   bias_reference, drawn, 7,651 um2
+   bias_reference, drawn, 7,953 um2
 
 .. figure:: figures/layout_oscillator.png
 
-   oscillator, drawn, 26,607 um2
+   oscillator, drawn, 28,997 um2
 
 .. figure:: figures/layout_pwm_comparator.png
 
-   pwm_comparator, drawn, 14,614 um2
+   pwm_comparator, drawn, 16,642 um2
 
 .. figure:: figures/layout_error_amplifier.png
 
-   error_amplifier, drawn, 53,139 um2
+   error_amplifier, drawn, 58,903 um2
 
 .. figure:: figures/layout_feedback_divider.png
 
-   feedback_divider, drawn, 4,055 um2
+   feedback_divider, drawn, 4,833 um2
 
 12 Records
 ----------

@@ -131,14 +131,22 @@ The first cut departs from the plan's budgets in the places below. None of them 
 3 Run time of the closed-loop benches
 -------------------------------------
 
-The loop and load-step decks simulate 225 us and 200 us of the whole controller with the bench
-power stage, now with the five drawn blocks taken from their extracted netlists. These hold 130
-transistors against 112 in the schematic, because the amplifier's input pair comes back as eight
-fingers and the reference and amplifier keep their dummies, and about 400 extracted capacitors.
-About 500 time points are taken in each switching cycle, most of them at the clock, gate and
-switch-node edges. The CPU time of every long run was read from the process table every 10 s
-during one whole `signoff run signoff/lubro.toml -j 8` of the extracted core, with eight runs
-sharing the 8 cores. That run took 28 minutes of wall time.
+The loop and load-step decks simulate the whole controller with the bench power stage, the five
+drawn blocks taken from their extracted netlists (137 transistors and about 400 extracted
+capacitors). About 700 time points are taken in each switching cycle at tt, 0.35 V, and about 60%
+of them fall in the 40 ns of the clock pulse and the gate edges, where steps of 10 to 100 ps are
+taken. Matrix loading, the PSP and r3_cmc device evaluation, takes 85% of the time, the
+factorisation 9%.
+
+The loop bench's 18 uA step now follows the 205th clock edge after the release, counted by bench
+logic on ideal probes of the clock and EN, and the run stops 60 us after the step. The step no
+longer waits for the slowest corner, which shortens the run by about 15% at tt and 23% at
+fast_hot. The load-step record ends 85 us after its step instead of 100 us.
+
+The CPU time of every long run was read from the process table every 5 s during the CI run of
+revision 659a38a on a clean clone. That run shared the 8 cores with the records of section 8
+(about six more long runs), which raises the CPU time of each run by roughly a fifth against a run
+alone, so the table is an upper figure.
 
 .. list-table:: CPU time of each long run, extracted core, one thread each
    :header-rows: 1
@@ -149,28 +157,64 @@ sharing the 8 cores. That run took 28 minutes of wall time.
      - slow_cold
      - fast_hot
    * - loop, 0.35 V
-     - 802 s
-     - 741 s
-     - 859 s
+     - 853 s
+     - 867 s
+     - 810 s
    * - loop, 0.5 V
-     - 832 s
+     - 844 s
      - not run in CI
      - not run in CI
    * - loop, 0.65 V
-     - 831 s
-     - 709 s
-     - 869 s
+     - 849 s
+     - 845 s
+     - 819 s
    * - loadstep, 0.5 V
-     - 696 s
-     - 610 s
-     - 816 s
+     - 776 s
+     - 714 s
+     - 892 s
 
-Every long run still exceeds the 10 minutes that the plan allowed on one thread, by up to 45%
-(fast_hot, 0.65 V, 14.5 minutes). The runs with the extracted core take about as long as the
-schematic runs of the first cut did (10.4 to 16.4 minutes). The whole of .ci/run took 35 minutes of wall time
-on a clean clone (8 cores), against the 30 minutes aimed at, because the ten long runs need two
-rounds of the 8 cores. Merging the pair's fingers in the extracted netlist
-and a looser truncation tolerance are the next steps, and each needs a full rerun of the corners.
+The whole .ci/run of that revision took 244.9 CPU-minutes and 56.2 minutes of wall time, which
+misses the 150 CPU-minutes aimed at. The planted threshold fault now costs three oscillator decks
+of the model bench instead of three long loops, and the oscillator bench runs 9 us instead of
+15 us, but the new mismatch row adds 60 oscillator runs (about 22 CPU-minutes) and the ten long
+runs and three model-bench loops still take about 170 CPU-minutes between them.
+
+Looser tolerances were tried on the loop at tt, 0.35 V, and at other corners, to find a faster
+setting that keeps the figures. The table lists the attempts. Every figure moved by less than
+0.001% of the output where the run finished, but each setting looser than reltol 2e-4 stopped
+with 'timestep too small' somewhere, naming the rectifier or the reference's start-up node, so
+the closed-loop configuration keeps reltol 1e-4 and chgtol 1e-15. reltol 2e-4 finished both of
+its runs, but it was tried at two of the thirteen long runs only, it lies next to a setting that
+stopped at slow_cold, and its 22% would still leave CI near 190 CPU-minutes.
+
+.. list-table:: Tolerance attempts on the loop bench (extracted core, CPU time against 996 s)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Setting
+     - Runs
+     - Result
+   * - reltol 2e-4
+     - tt 0.35 V, slow_cold 0.35 V
+     - both finished, 775 and 656 s
+   * - reltol 2e-4, chgtol 1e-14
+     - tt 0.35 V
+     - stopped at 49 us in the rectifier
+   * - reltol 3e-4
+     - tt, slow_cold and fast_hot at 0.35 and 0.65 V
+     - tt and fast_hot finished (655 to 768 s), both slow_cold runs stopped near 206 and 211 us
+   * - reltol 5e-4
+     - tt 0.35 V
+     - stopped at 167 us in the rectifier, 402 s
+   * - reltol 1e-4, trtol 14
+     - tt 0.35 V
+     - finished, 715 s, not tried at the other corners
+   * - reltol 1e-4 with KLU
+     - tt 0.35 V
+     - finished, 885 s, slower
+
+reltol 3e-4 in the oscillator's own configuration also stopped one of 90 oscillator runs (a tt
+sample), so that configuration keeps 1e-4 too.
 
 4 Operating point of the closed-loop benches
 --------------------------------------------
@@ -307,7 +351,8 @@ The closed loop regulates at every crossing. The table gives the loop bench's fi
      - 76 deg
      - 62.4%
 
-These runs were made with R_S at 0.70 Mohm, where VC reached 1.49 V at ss_hot, 0.65 V, 0.09 V below
+The margin estimates of this table come from the former estimator, which read 76 degrees for
+any response without ringing (section 8.2). These runs were made with R_S at 0.70 Mohm, where VC reached 1.49 V at ss_hot, 0.65 V, 0.09 V below
 that crossing's window top. After R_S was cut to 0.56 Mohm and the core was drawn, the same case
 was run again on the extracted core (`signoff sim corners/crossings.toml loop --corner ss_hot
 --at vin=0.65`): VC 1.40 V, window error +0.04%, least idle 414 ns, margin estimate 76 deg. The
@@ -509,3 +554,206 @@ tt, 0.5 V. The failures met on the way are listed with their causes and fixes.
        Euler at a 1 ns step damps the switch-node charge at each switch edge and in the ring.
      - Kept and stated. The settled output, duty, VC and idle time are not affected (section 10
        of the datasheet).
+
+8 Review repairs
+----------------
+
+The repairs of the tape-out review (design review, section 4) are recorded here with the
+attempts that led to them.
+
+8.1 Oscillator mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The project's row frequency_mismatch of signoff/oscillator.toml holds mean - 3 sigma and
+mean + 3 sigma of 30 fixed-seed samples within 1.5 to 2.5 MHz at slow_cold and fast_hot on a
+1.6 V rail. signoff forms both values at each corner and requires all four inside the limits.
+Three attempts were made on the extracted oscillator, each with the same row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Pair 8u/1u, load 2u/2u, I_c and I_th as two 2u/8u halves placed A B diode B A, 1.5 uA
+       gain pull-up.
+     - Sigma 1.42% (slow_cold) and 0.84% (fast_hot), but t_d 23.5 ns and t_p 15.8 ns at tt. The
+       band fell to 1.542 to 2.208 MHz, and mean - 3 sigma at slow_cold was 1.476 MHz, so the row
+       failed.
+   * - 2
+     - Load 0.5u/2u, tail 2.5 uA, pull-ups beside the clock buffer, R_th segments of 263 um.
+     - Met, 1.575 to 2.402 MHz at 3 sigma. t_d + t_p was 5.42% of the period at tt.
+   * - 3
+     - Gain pull-up 2.5 uA, R_th segments of 264 um.
+     - Met, 1.565 to 2.380 MHz at 3 sigma (sigma 1.52% and 0.82%), 4.3% and 4.8% inside the
+       limits. This is the design kept.
+
+Comparator sizes were also tried on the netlist of attempt 1 at tt, with the delay t_d as the
+figure: 8u/1u with a 2u/2u load 23.5 ns, 4u/1u or 2u/1u with 2u/2u 22.3 ns, 8u/1u with
+0.5u/0.5u 15.8 ns, 8u/1u with 0.5u/2u 18.9 ns. The load's gate capacitance on the mirror node
+sets the delay, so the load was lengthened only as far as its mismatch required. A wider first
+buffer NMOS saved 0.8 ns.
+
+The kept design has t_d + t_p of 5.21% of the period at tt (17.3 and 9.6 ns), against the plan's
+5% and the 5.66% that the first drawn oscillator already had. The share moves by 1.16% across
+the corners and rails, within the plan's 2%. The frequency row does not depend on this budget,
+which only sets how far the band moves with the comparator, and the band has 9.3% and 7.0% of
+margin. V_H is 0.53 V at 27 C, below the plan's 0.6 V, because R_th was shortened to recover the
+frequency lost to the slower comparator. At ss and 105 C the oscillator runs at 1.609 to 1.612 MHz
+on 1.6 to 2.0 V (`signoff sim corners/crossings.toml oscillator --corner ss_hot`, extracted oscillator), so the
+PMOS pair keeps its common mode there (review finding R5).
+
+At each reset the falling ramp drags the comparator tail and, through the pair, the threshold
+node down by 27 to 48 mV peak to peak over the corners. The filter capacitor returns about half
+of it within 10 ns and the rest returns as the tail follows the ramp, so the ramp meets the same
+level in every cycle. The oscillator bench prints it as kick_mv.
+
+8.2 Phase margin estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+measure/margin.py now fits the cycle means after the step to the closed-loop load-step response
+of a loop of the known structure (integrator, the R1 C1 zero, the C2 pole, the converter's pole
+and a modulator delay), and takes the margin of the fitted loop. The fit is repeated for delays
+of 0 to 1.5 cycles, and among the fits whose residual lies within 1.5 times the best one the
+lowest margin less two standard errors is reported. A response that the fit cannot explain to
+within 5%, or that gives a standard error above 5 degrees, gives no figure, and the margin row
+then fails. On synthetic loops with the design's zero and C2 pole, crossovers of 10 to 50 kHz
+and true margins of 35 to 70 degrees (tests/test_margin.py) the estimate lies within 0.7
+degrees of the truth, 0.64 degrees high at worst, and noise moves it low.
+
+The estimate was compared with the loop gain from tones on the reference at 0.5 V and 10 kohm on
+the extracted core, outside CI (`signoff sim corners/records.toml loopgain --corner CORNER` and
+`signoff sim signoff/lubro.toml loop --corner CORNER --at vin=0.5`). These runs were made on the
+blocks as they were before the oscillator and layout repairs of this section, and before the
+loop bench's step was moved to the 205th clock edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Crossover by tones
+     - Margin by tones
+     - Estimate
+     - Difference
+   * - tt
+     - 25.22 kHz
+     - 65.81 deg
+     - 62.42 deg
+     - -3.39 deg
+   * - slow_cold
+     - 32.68 kHz
+     - 62.41 deg
+     - 61.58 deg
+     - -0.83 deg
+   * - fast_hot
+     - 19.74 kHz
+     - 65.04 deg
+     - 62.65 deg
+     - -2.39 deg
+
+The estimate reads low at each corner, as it must. No tone record exists at 360 uA, where the
+load-step bench's fit at slow_cold sits at the longest delay tried (1.5 cycles). Every margin is
+above 45 degrees, so the compensation was not changed.
+
+The failures met while the estimator was built are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - margin estimate
+     - The damping of a fitted sinusoid, converted by the second-order relation, read high, and
+       gave 76.35 degrees whenever no ringing was found.
+     - The fit of the known loop structure described above.
+   * - margin estimate
+     - The transistor output still rises on the R1 C1 tail when the load steps (about 16 uV/us
+       at slow_cold). A fit without it left the zero and the C2 pole at their bounds and read
+       83.6 degrees.
+     - The fit takes any amount of the fitted loop's slowest mode beside the step response.
+   * - margin estimate
+     - With the delay fixed at one cycle, a loop with a shorter true delay fitted equally well
+       and read up to 17 degrees high. A free delay traded against the C2 pole.
+     - Fits at each delay from 0 to 1.5 cycles, the lowest margin among those near the best.
+   * - margin estimate
+     - A free converter pole traded against the zero and the crossover along fits of equal
+       residual that read up to 20 degrees high.
+     - The converter pole is bounded at 1 kHz, above the 0.4 to 0.8 kHz of the stage.
+   * - post.py
+     - A refused fit voided every figure of the run.
+     - A refused fit leaves only phase_margin_deg out, so its row fails and the others are judged.
+
+The load-step ripple window now opens after the droop's lowest point. The cycle means still
+recover from that point along the R1 C1 tail (at fast_hot from 1.7903 V 11 us after the step to
+1.7999 V 90 us after it), so load_step_ripple still holds about 0.5% of recovery and bounds the
+ripple from above.
+
+8.3 Layout repairs
+~~~~~~~~~~~~~~~~~~
+
+Each resistor string now has ptap strips along both long sides, each comparator core and the
+amplifier's pair a closed ptap ring, the matched rows end dummies, and the pairs, strings and
+MIM capacitors fill exclusion. The farthest point of a resistor body from a tie, measured on the
+GDS by a scratch KLayout script with a tie taken as contacted ptap outside NWell, fell from
+302.9 to 5.5 um for R1, from 275 to 7.7 um for R_th, from 209.6 to 9.7 um for the divider, from
+197 to 5.2 um for R_S and from 6.9 to 3.8 um for the reference's resistor. Metal4 now covers no
+matched gate. The amplifier's 1:7 tail has its diode at the centre of an 11-slot row, 0.86 um
+from the centroid of its units against 3.43 um before. The pair's schematic gives the four drawn
+fingers with their junction areas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Cause
+     - Fix
+   * - feedback_divider, oscillator
+     - Magic reads Activ nofill (1/23) as an obstruction on the plane that holds poly, so the
+       rhigh and rppd bodies and one pair gate vanished from the extracted netlist.
+     - Activ and GatPoly nofill kept 1 um clear of diffusion, poly and resistor layers, or left
+       out.
+   * - error_amplifier
+     - Magic reads the metal nofill datatypes as obstructions between the wires and the
+       substrate. The extracted wiring fell from 509 to 403 fF while DRC and LVS still passed.
+     - Metal fill is kept out by NoMetFiller (160/0), which Magic ignores. The extracted
+       capacitance then equals that of the layout without fill exclusion within 0.02 fF.
+   * - oscillator, pwm_comparator
+     - The corners of the ptap ring left Metal1 notches (M1.b).
+     - Metal1 boxes over the ring corners.
+   * - oscillator bench
+     - With R_th halved the comparator trips at fast_hot with the ramp 90 mV below the threshold,
+       and the delay measure voided three runs of the planted fault.
+     - The delay is printed only where a crossing is found (may_fail).
+
+The closed loop holds 137 extracted transistors against 130 before, the new ones being the
+amplifier's dummies, and the oscillator and PWM comparator 27 and 21 against 21 and 17.
+
+8.4 Benches
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Bench
+     - Cause
+     - Fix
+   * - quiescent
+     - The deck found no operating point at slow_cold (timestep too small in the transient
+       fallback).
+     - The deck starts from rest with both rails rising in 1 us and EN low until 5 us, as the
+       model bench's quiescent deck does.
+   * - quiescent
+     - At the highest duty the PWM comparator's output stays high except at the ramp reset, so
+       at slow_cold it had no rising edge to count.
+     - The switching window counts gate edges.
+   * - loop
+     - ngspice drops trtol from 7 to 1 when XSPICE devices are present, which takes many more
+       time points at every switching edge.
+     - The deck sets xtrtol to 7.

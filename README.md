@@ -28,55 +28,71 @@ capacitor and load are bench models in `benches/power_stage.spice`.
 The table gives the worst figure of each row of the specification over its corners and inputs.
 The five core blocks (reference, oscillator, PWM comparator, error amplifier and divider) are
 drawn, and every row below runs on their extracted netlists, with the gate driver and power switch
-as schematics. The figures come from `signoff run signoff/lubro.toml` on this revision, the run
-that `make test` and `.ci/run` make.
+as schematics. The figures come from `signoff run signoff/lubro.toml` in the CI run of revision
+659a38a on a clean clone, whose circuits, layout and benches are those of this revision.
 
 | row | limit | worst figure | at | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| output_every_corner | within 4% | +0.11% | fast_hot, 0.35 V | loop | extracted core | met |
-| output_typical | within 2% | +0.03% | tt, 0.35 V | loop | extracted core | met |
-| offset_3sigma | at most 10 mV | 6.45 mV | tt, 30 samples | offset | extracted amplifier and divider | met |
-| frequency | 1.5 to 2.5 MHz | 1.60 to 2.32 MHz | slow_cold 1.6 V, fast_hot 1.6 V | oscillator | extracted core | met |
-| startup | at most 20 us | 6.01 us | slow_cold | startup | extracted core | met |
-| quiescent_current | at most 16 uA | 10.81 uA | tt | quiescent | extracted core | met |
-| load_step_droop | under 3% | 0.62% | fast_hot | loadstep | extracted core | met |
+| output_every_corner | within 4% | +0.049% | fast_hot, 0.35 V | loop | extracted core | met |
+| output_typical | within 2% | -0.019% | tt, 0.65 V | loop | extracted core | met |
+| offset_3sigma | at most 10 mV | 6.30 mV | tt, 30 samples | offset | extracted amplifier and divider | met |
+| frequency | 1.5 to 2.5 MHz | 1.639 to 2.324 MHz | slow_cold 2.0 V, fast_hot 1.6 V | oscillator | extracted core | met |
+| startup | at most 20 us | 5.93 us | slow_cold | startup | extracted core | met |
+| quiescent_current | at most 16 uA | 11.33 uA | tt | quiescent | extracted core | met |
+| load_step_droop | under 3% | 0.56% | fast_hot | loadstep | extracted core | met |
 | load_step_recovery | at most 50 us | 0 us (never left 2%) | every corner | loadstep | extracted core | met |
-| load_step_ripple | under 1% | 0.52% | fast_hot | loadstep | extracted core | met |
-| loop_phase_margin | at least 45 deg | 67.8 deg (estimate) | slow_cold, 0.65 V | loop | extracted core | met |
-| load_step_phase_margin | at least 45 deg | 69.1 deg (estimate) | slow_cold | loadstep | extracted core | met |
-| model_agreement | within 1% | +0.004% | slow_cold, 0.5 V | model | model and extracted core | met |
-| efficiency (stretch) | at least 60% | 62.1% | tt, 0.5 V | loop | extracted core | met |
+| load_step_ripple | under 1% | 0.48% | fast_hot | loadstep | extracted core | met |
+| loop_phase_margin | at least 45 deg | 49.0 deg (estimate) | fast_hot, 0.35 V | loop | extracted core | met |
+| load_step_phase_margin | at least 45 deg | 56.2 deg (estimate) | slow_cold | loadstep | extracted core | met |
+| model_agreement | within 1% | +0.006% | slow_cold, 0.5 V | model | model and extracted core | met |
+| efficiency (stretch) | at least 60% | 61.7% | tt, 0.5 V | loop | extracted core | see below |
 
-The phase margins are estimates from the cycle-mean output after a load step on the transistor
-loop, taken from the damping of a fitted sinusoid by the second-order relation. A response with no
-ringing reads 76.3 degrees. The loop and load-step benches also print the mean of the last 20
-cycles (late_error_pct), within 0.05% of 1.8 V in every run, so the window figures are not taken
-on a slow tail.
+The efficiency run printed 61.7%, but that CI run voided its figures, because the margin fit,
+which no row needs at 0.5 V, refused the record and printed its refusal as an error. The refusal
+is now printed as a note, so the figure is judged again from this revision on.
+
+The phase margins are estimates. The cycle means after the load step are fitted to the response
+of a loop of the known structure (integrator, R1 C1 zero, C2 pole, converter pole and a delay of
+up to 1.5 cycles), and the lowest margin among the fits near the best, less two standard errors,
+is reported. On synthetic loops with the design's zero the estimate lies within 0.7 degrees of
+the truth, and on the transistors it reads 0.8 to 3.4 degrees below the loop gain measured by
+tones at tt, slow_cold and fast_hot (design notes, section 8.2). A record the fit cannot explain
+gives no figure, and the row then fails.
+
+The load-step ripple window opens after the droop's lowest point, and still holds the recovery of
+the cycle means from it along the R1 C1 tail, so load_step_ripple bounds the ripple from above.
 
 The project's own rows hold cases of the design review.
 
 | row | limit | worst figure | at | bench | netlist |
 |---|---|---|---|---|---|
-| release_overshoot | at most 2% above 1.8 V | +0.07% | tt, 0.65 V | loop | extracted core |
+| release_overshoot | at most 2% above 1.8 V | +0.041% | tt, 0.35 V | loop | extracted core |
 | driver_max_duty | 0.75 to 0.92 | 0.80 to 0.87 | slow_cold, fast_hot | driver | extracted comparator, schematic driver |
-| model_frequency | 1.5 to 2.5 MHz | 1.61 to 2.32 MHz | slow_cold, fast_hot | model | extracted core, taken by the model |
+| model_frequency | 1.5 to 2.5 MHz | 1.640 to 2.320 MHz | slow_cold, fast_hot | model | extracted core, taken by the model |
+| frequency_mismatch (oscillator) | 1.5 to 2.5 MHz at 3 sigma | 1.565 to 2.380 MHz | slow_cold 1.6 V, fast_hot 1.6 V, 30 samples | oscillator | extracted oscillator |
 
 The model bench measures the real-number model's parameters on the blocks of each corner, runs the
-model and the transistor loop at 0.5 V, and compares their settled output (model_agreement). The
-planted fault threshold_resistor_halved fails model_frequency, so a circuit fault moves a figure
-that the model takes.
+model and the transistor loop at 0.5 V, and compares their settled output (model_agreement). A
+corner whose parameters lie outside the range over which the model was checked gets no agreement
+figure and its transistor loop is not run. The planted fault threshold_resistor_halved doubles
+the frequency, which fails model_frequency within the oscillator deck.
 
 Each drawn block also has a configuration of its own, which requires zero DRC errors, an LVS
 match and its row on the extracted netlist at every corner. The figures come from `signoff run
-signoff/NAME.toml` on this revision.
+signoff/NAME.toml` in the same CI run.
 
 | block | row | limit | figure | area |
 |---|---|---|---|---|
-| bias_reference | startup.current_time_us | at most 20 us | 5.51 to 6.49 us | 7,651 um2 |
-| oscillator | oscillator.frequency_mhz | 1.5 to 2.5 MHz | 1.61 to 2.32 MHz | 26,607 um2 |
-| pwm_comparator | pwm.delay_ns | at most 20 ns | 12.3 to 14.2 ns | 14,614 um2 |
-| error_amplifier | offset.input_offset_mv | at most 10 mV (3 sigma) | 6.02 mV | 53,139 um2 |
-| feedback_divider | divider.input_error_mv | at most 10 mV (3 sigma) | 3.10 mV | 4,055 um2 |
+| bias_reference | startup.current_time_us | at most 20 us | 5.51 to 6.49 us | 7,953 um2 |
+| oscillator | oscillator.frequency_mhz | 1.5 to 2.5 MHz | 1.639 to 2.324 MHz | 28,997 um2 |
+| oscillator | frequency_mismatch, 3 sigma of 30 samples | 1.5 to 2.5 MHz | 1.565 to 2.380 MHz | |
+| pwm_comparator | pwm.delay_ns | at most 20 ns | 10.37 to 11.16 ns | 16,642 um2 |
+| error_amplifier | offset.input_offset_mv | at most 10 mV (3 sigma) | 4.84 mV | 58,903 um2 |
+| feedback_divider | divider.input_error_mv | at most 10 mV (3 sigma) | 3.10 mV | 4,833 um2 |
+
+Every resistor string has ptap ties along both long sides, the amplifier's pair and both
+comparator cores a closed ptap ring, every matched row end dummies, and the pairs, strings and MIM
+capacitors fill exclusion (design notes, section 8.3).
 
 The pictures below are made by `make pictures` (doc/layouts.py) from the GDS that `make layout`
 draws.
@@ -111,10 +127,11 @@ Two commands do everything on a fresh machine with the PDK and the tools below.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages it needs, then runs the main job: the closed loop at typical with 0.5 V input, printing the output error, efficiency and ripple |
+| `make` | builds its own Python environment in `build/venv`, draws the core, then runs the main job: the closed loop at typical with 0.5 V input, and prints each figure with its unit and the netlist of each block (about 15 minutes, one core) |
 | `make test` | runs the unit tests of the measurement code, draws the core (`make layout`), then `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=oscillator CORNER=slow_cold` runs one bench at one corner while designing.
+`JOBS=N` limits every signoff call of the Makefile to N cores (default: all).
 `make crossings` repeats the crossing runs outside CI, and `make pictures` redraws the layout
 pictures in `doc/figures` with `doc/layouts.py`.
 
@@ -142,7 +159,7 @@ The project needs these tools on the machine:
 | Magic and Netgen | extraction and LVS inside signoff |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models |
 | Icarus Verilog (iverilog, vvp) with SystemVerilog real ports | the real-number model |
-| Python 3 with NumPy, SciPy, Matplotlib and pytest | the measurement scripts, their tests and the plots (`requirements.txt`) |
+| Python 3 with venv | the measurement scripts, their tests and the plots. The Makefile installs NumPy, SciPy, Matplotlib and pytest (`requirements.txt`) into `build/venv` |
 
 ## 4 Repository
 
