@@ -108,13 +108,15 @@ draws.
 The closed loop was also run once outside CI at the crossings of the specification's ranges (ss at
 105 C, ff at -40 C, tt with wcs and with bcs passives), on the schematic. It regulates within 0.45%
 at every crossing, and the least idle time, 31 ns at ff, -40 C, 0.35 V, keeps the converter
-discontinuous. The design notes (section 5) give every crossing figure and its command.
+discontinuous once settled. Those runs were made on the blocks before the repairs of this
+revision and were not repeated. The redesigned oscillator was run at ss, 1.6 V and 105 C
+(1.609 MHz). The design notes (sections 5 and 8) give every figure and its command.
 
 The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest figure, the
 typical curves, the loss breakdown, the loop gain and the model. Its main curves are below, made by
 `make plots` (doc/plots.py). The first two come from the loop and loadstep benches at tt on the
-extracted core with the model overlaid, the last two from the model's sweeps (`make sweep`) and
-tones on the reference (`make stability`, `make records`).
+extracted core in the CI run of revision 659a38a, with the model overlaid, the last two from the
+model's sweeps (`make sweep`) and tones on the reference (`make stability`, `make records`).
 
 | | |
 |---|---|
@@ -179,4 +181,5 @@ The project needs these tools on the machine:
 
 `signoff/pending` lists every row that is not met and every part that is not built yet, each with
 its reason. CI prints it at the end of every run.
-At this revision every row is met and every part is built, so the list holds no item.
+At this revision every row of the specification is met. The list holds the parts of burst mode,
+the integrated cold start and the rest of the layout, which are planned and not built yet.
