@@ -461,6 +461,11 @@ caption says otherwise.
 
    Efficiency against input at 10 kohm, from the same runs as the figure above.
 
+These two figures were not remade at this revision. The sweep now marks the 0.30 V runs at tt
+and fast_hot as not settled, and doc/plots.py refuses a sweep with a failed 10 kohm run, so both
+still show the sweeps and transistor points of the previous revision. The records in doc/records
+are of this revision.
+
 .. figure:: figures/highest_load.png
 
    Highest load current that keeps the output within 4% against input, model, `make sweep`
@@ -623,14 +628,11 @@ Harvester and input
    The specified cases (0.35 to 0.65 V at 10 kohm, and 0.5 V with the 180 uA sink) run
    discontinuous once the loop has settled, and the first cycles after the release can run
    continuous (section 4). 10 kohm with the sink at 0.35 V is not a specified case, and it is
-   continuous at fast_hot by the table below (0.36 mA against 0.32 mA). Heavier loads are given by the model's sweep in the table below, at tt. The
-   output holds 4% down to the first load given, but beyond the heaviest discontinuous load the
-   loop, which is compensated for discontinuous conduction, can break into a limit cycle. At
-   0.65 V and tt the cycle-mean ripple rises from 0.4% at 1.5 kohm to 1.7% at 1.2 kohm and 9% at
-   390 ohm. At 0.35 V the duty reaches the blanking limit first, and the ripple stays below 0.6%.
-   Loads beyond the heaviest discontinuous one are not recommended. At 0.30 V, below the
-   specified range, the duty reaches the blanking limit in part of the cycles even at 10 kohm,
-   and the model shows a slow limit cycle with 0.7% ripple and 49% efficiency at tt.
+   continuous at fast_hot (0.36 mA against 0.32 mA, doc/records/highest_load.csv). Heavier
+   loads are given by the model's sweep in the table below, at tt. Beyond the heaviest
+   discontinuous load the loop, which is compensated for discontinuous conduction, can break
+   into a limit cycle, and such loads are not recommended. At 0.30 V, below the specified range,
+   the duty reaches the blanking limit in part of the cycles even at 10 kohm.
 
 The next table gives the heaviest load at tt that holds the output within 4% and the heaviest
 that also stays discontinuous, from doc/records/highest_load.csv (`make sweep`, model).
@@ -645,53 +647,56 @@ that also stays discontinuous, from doc/records/highest_load.csv (`make sweep`, 
      - Discontinuous (kohm)
      - Discontinuous (mA)
    * - 0.30
-     - 6.14
-     - 0.28
-     - 6.14
-     - 0.28
+     - none
+     - none
+     - none
+     - none
    * - 0.35
      - 2.90
-     - 0.60
-     - 4.7
-     - 0.38
+     - 0.62
+     - 5.6
+     - 0.32
    * - 0.40
-     - 1.30
-     - 1.34
+     - 2.31
+     - 0.78
      - 3.9
      - 0.46
    * - 0.45
-     - 0.82
-     - 2.12
+     - 2.56
+     - 0.70
      - 3.3
      - 0.54
    * - 0.50
-     - 0.59
-     - 2.95
+     - 1.84
+     - 0.98
      - 2.7
      - 0.67
    * - 0.55
-     - 0.47
-     - 3.71
+     - 1.64
+     - 1.10
      - 2.2
      - 0.82
    * - 0.60
-     - 0.38
-     - 4.55
+     - 1.00
+     - 1.79
      - 1.8
      - 1.00
    * - 0.65
-     - 0.33
-     - 5.31
+     - 1.14
+     - 1.57
      - 1.5
      - 1.20
    * - 0.70
-     - 0.28
-     - 6.15
+     - 1.04
+     - 1.72
      - 1.5
      - 1.20
 
-Over the corners the heaviest discontinuous load at 0.35 V lies between 3.9 kohm (slow_cold) and
-5.6 kohm (fast_hot), and at 0.65 V between 1.5 and 1.8 kohm. The load steps of the sweep are the
+Over the corners the heaviest discontinuous load at 0.35 V lies between 5.5 kohm (slow_cold) and
+5.6 kohm (tt, fast_hot), and at 0.65 V between 1.5 and 1.8 kohm. A load holds only where the mean
+over cycles 150 to 200 lies within 4% and the first and last ten cycle means of that window agree
+within 0.2%, so a load that breaks into a limit cycle or is still drifting does not hold. At
+0.30 V, below the specified range, even 10 kohm does not settle at tt and fast_hot. The load steps of the sweep are the
 E12 values, so the discontinuous column is resolved to one E12 step.
 
 Enable and start-up

@@ -116,7 +116,9 @@ The datasheet, doc/datasheet.rst, gives every row with its least, typical and gr
 typical curves, the loss breakdown, the loop gain and the model. Its main curves are below, made by
 `make plots` (doc/plots.py). The first two come from the loop and loadstep benches at tt on the
 extracted core in the CI run of revision 659a38a, with the model overlaid, the last two from the
-model's sweeps (`make sweep`) and tones on the reference (`make stability`, `make records`).
+model's sweeps (`make sweep`) and tones on the reference (`make stability`, `make records`). The
+efficiency curve was not remade at this revision and shows the previous one (datasheet,
+section 6).
 
 | | |
 |---|---|
