@@ -24,26 +24,32 @@ def test_every_figure_has_its_unit_and_every_cell_its_netlist():
     assert "met" not in text
 
 
-def test_a_missing_figure_fails(tmp_path):
+def copied_case(tmp_path):
+    """A copy of the run folder and the path of its post.log."""
     folder = tmp_path / "run"
     shutil.copytree(CASES, folder)
-    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("idle")))
+    return folder, folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
+
+
+def without(log, prefix):
+    return [line for line in log.read_text().splitlines() if not line.startswith(prefix)]
+
+
+def test_a_missing_figure_fails(tmp_path):
+    folder, log = copied_case(tmp_path)
+    log.write_text("\n".join(without(log, "idle")))
     with pytest.raises(summary.SummaryError, match="idle_ns"):
         summary.summary(folder, "tt", 0.5)
 
 
 def test_a_garbled_figure_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES, folder)
-    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
+    folder, log = copied_case(tmp_path)
     log.write_text(log.read_text().replace("62.13", "62.1x"))
     assert summary.main([str(folder)]) == 1
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES, folder)
+    folder, _ = copied_case(tmp_path)
     (folder / "netlists" / "power_switch.schematic.spice").unlink()
     with pytest.raises(summary.SummaryError, match="power_switch"):
         summary.summary(folder, "tt", 0.5)
@@ -55,19 +61,15 @@ def test_another_input_is_another_folder():
 
 
 def test_a_refused_margin_is_said_plainly(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES, folder)
-    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("phase")))
+    folder, log = copied_case(tmp_path)
+    log.write_text("\n".join(without(log, "phase")))
     line = next(line for line in summary.summary(folder, "tt", 0.5).splitlines() if "phase margin" in line)
     assert "none" in line and "refused" in line
 
 
 def test_a_declined_figure_line_is_passed_over_and_others_still_parse(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES, folder)
-    log = folder / "spec" / "loop" / "tt_vin_0.5" / "post.log"
-    kept = [line for line in log.read_text().splitlines() if not line.startswith("phase")]
+    folder, log = copied_case(tmp_path)
+    kept = without(log, "phase")
     log.write_text("phase_margin_deg: no figure, because the fit leaves the margin undecided\n" + "\n".join(kept))
     assert "62.13" in summary.summary(folder, "tt", 0.5)
     log.write_text("phase_margin_deg: the fit failed\n" + "\n".join(kept))
