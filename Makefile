@@ -24,12 +24,16 @@ loop: setup layout
 test: unit layout signoff
 
 # drawn core blocks into build/gds
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary folder, so two drawings at once share files. Each tree draws
+# with a folder of its own.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 BLOCKS := bias_reference oscillator pwm_comparator error_amplifier feedback_divider
 layout:
 	rm -f $(BLOCKS:%=build/gds/%.gds)
-	klayout -zz -r layout/draw.py -rd out=build/gds
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/draw.py -rd out=build/gds
 	@for block in $(BLOCKS); do test -s build/gds/$$block.gds || { echo "error: no build/gds/$$block.gds was drawn"; exit 1; }; done
 
 # pictures of the drawn blocks for the documents
