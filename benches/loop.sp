@@ -15,10 +15,10 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 1k
 
 * ---------------------------------------------------------------------------
-* Load step after cycle 205
+* Load step after cycle 206
 * ---------------------------------------------------------------------------
 
-* The step follows the 205th clock edge after the release at every corner,
+* The step follows the 206th clock edge after the release at every corner,
 * so the run is no longer than the window and the 60 us after the step
 * need. The counter and the timer are bench logic on ideal probes.
 aprobe    [xdut.clk en] [clock_digital enable_digital] probe

@@ -138,7 +138,7 @@ of them fall in the 40 ns of the clock pulse and the gate edges, where steps of 
 taken. Matrix loading, the PSP and r3_cmc device evaluation, takes 85% of the time, the
 factorisation 9%.
 
-The loop bench's 18 uA step now follows the 205th clock edge after the release, counted by bench
+The loop bench's 18 uA step now follows the 206th clock edge after the release, counted by bench
 logic on ideal probes of the clock and EN, and the run stops 60 us after the step. The step no
 longer waits for the slowest corner, which shortens the run by about 15% at tt and 23% at
 fast_hot. The load-step record ends 85 us after its step instead of 100 us.
