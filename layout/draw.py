@@ -69,6 +69,7 @@ class Block:
         self.library = library
         self.cell = layout.create_cell(name)
         self.name = name
+        self.fill_areas = []
 
     def device(self, kind, x, y, rotation=0, mirror=False, **parameters):
         """Place a kit PCell with its origin at (x, y); parameters are strings such as '2u'."""
@@ -186,9 +187,9 @@ def feedback_divider(block):
 # ---------------------------------------------------------------------------
 
 # Activ and GatPoly nofill, and NoMetFiller, which keeps the kit's fill off
-# every metal. The metal nofill datatypes are not used, because Magic reads
-# them as obstructions between the wires and the substrate and drops the
-# wiring capacitance above them.
+# every metal. The metal nofill datatypes (x/23) are never drawn, because
+# Magic reads them as obstructions between the wires and the substrate and
+# drops the wiring capacitance above them.
 NO_FILL = [(1, 23), (5, 23), (160, 0)]
 
 # Magic reads Activ nofill onto the plane that holds poly and paints it over
@@ -196,7 +197,7 @@ NO_FILL = [(1, 23), (5, 23), (160, 0)]
 # both nofill layers shield the fringe of a resistor body from the substrate.
 # They are therefore cut back by 1 um from diffusion, poly and the resistor
 # marks, where the fill rules keep fill out anyway.
-NO_FILL_CLEAR = [(1, 0), (5, 0), (14, 0), (28, 0), (128, 0)]
+NO_FILL_CLEAR = [(1, 0), (5, 0), (14, 0), (24, 0), (28, 0), (128, 0)]
 NO_FILL_MARGIN = 1.0
 
 
@@ -207,16 +208,25 @@ def tie_strip(block, left, bottom, right, top):
 
 
 def no_fill(block, left, bottom, right, top):
-    """Keep the kit's fill off a matched or precision area."""
-    area = pya.DBox(left, bottom, right, top)
+    """Keep the kit's fill off a matched or precision area, drawn once the block is complete."""
+    block.fill_areas.append(pya.DBox(left, bottom, right, top))
+
+
+def draw_no_fill(block):
+    """Fill exclusion of every marked area, Activ and GatPoly nofill clear of the finished block's devices."""
+    dbu = block.layout.dbu
+    areas = pya.Region()
+    for area in block.fill_areas:
+        areas.insert(area.to_itype(dbu))
+    areas.merge()
+    cleared = pya.Region()
+    for layer in NO_FILL_CLEAR:
+        index = block.layout.find_layer(*layer)
+        if index is not None:
+            cleared += pya.Region(block.cell.begin_shapes_rec(index))
+    cleared = cleared.sized(int(round(NO_FILL_MARGIN / dbu)))
     for layer, datatype in NO_FILL:
-        shape = pya.Region(area.to_itype(block.layout.dbu))
-        if datatype == 23:
-            for cleared in NO_FILL_CLEAR:
-                index = block.layout.find_layer(*cleared)
-                if index is not None:
-                    drawn = pya.Region(block.cell.begin_shapes_rec(index))
-                    shape -= drawn.sized(int(round(NO_FILL_MARGIN / block.layout.dbu)))
+        shape = areas - cleared if datatype == 23 else areas
         block.cell.shapes(block.layout.layer(layer, datatype)).insert(shape)
 
 
@@ -828,23 +838,8 @@ KEEPOUT_GAP = 0.3
 RING_GAP    = 1.0
 RING_WIDTH  = 0.78
 
-# Fill exclusion in the kit's nofill datatype. Activ is left out, because
-# Magic reads 1/23 as an obstruction that replaces the poly of gates and rppd
-# bodies lying outside diffusion, and extraction then loses those devices.
-NOFILL_DATATYPE = 23
-NOFILL_LAYERS   = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-
 def oscillator_router(noisy):
     return {"tracks": [], "noisy": set(noisy), "keepout": []}
-
-
-def oscillator_nofill(block, left, bottom, right, top):
-    """Mark a matched group or a capacitor so that no fill is placed over it."""
-    box = pya.DBox(left, bottom, right, top)
-    for layer in NOFILL_LAYERS:
-        index = block.layout.layer(LAYERS[layer][0], NOFILL_DATATYPE)
-        block.cell.shapes(index).insert(box)
 
 
 def oscillator_keepout(router, gates):
@@ -1054,7 +1049,7 @@ def oscillator_comparator(block, router, bottom, pair, load, gain, inputs):
     ring = oscillator_ring(block, inner_left, ring_bottom, inner_right, well[3] + RING_GAP)
     block.box("Metal1", inner_left - 0.3, tie_y + 0.2, -2.5, tie_y + 0.58)
     down.append(("vss", ring[0] + 0.5, ring[1] + 0.39))
-    oscillator_nofill(block, *ring)
+    no_fill(block, *ring)
 
     # gain output rises past the pair to the upper channel
     gain_drain = nmos[2].pins()[1]
@@ -1106,7 +1101,7 @@ def oscillator_string(block, router, bottom, nodes, length):
     else:
         up.append((nodes[-1], last.center().x, last.center().y))
     up.append(("vss", -3.0, high_tie + 0.39))
-    oscillator_nofill(block, -1.0, base - 0.4, length + 1.0, base + (count - 1) * STRIP_PITCH + 0.9)
+    no_fill(block, -1.0, base - 0.4, length + 1.0, base + (count - 1) * STRIP_PITCH + 0.9)
 
     return oscillator_channel(block, router, up, high_tie + 0.78 + 1.2, True)
 
@@ -1119,7 +1114,7 @@ def oscillator_capacitors(block, router, bottom, capacitors):
     height = 0.0
     for size, top_net, bottom_net in capacitors:
         block.device("cmim", x, y, w=f"{size}u", l=f"{size}u")
-        oscillator_nofill(block, x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
+        no_fill(block, x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
 
         # bottom plate on Metal5
         block.via(x + 0.5, y + size + 1.6, "Metal2", "Metal5", 2, 2)
@@ -1333,6 +1328,7 @@ def main():
         layout.technology_name = "sg13g2"
         block = Block(layout, library, name)
         BLOCKS[name](block)
+        draw_no_fill(block)
         # PCell variants become plain cells, so that Magic reads the GDS alone
         block.cell.flatten(True)
         layout.write(os.path.join(out, f"{name}.gds"))
