@@ -58,13 +58,35 @@ cw_gate    gate           0    60f
 
 .control
 save v(vdd) v(clk) v(ramp) v(xosc.threshold) i(vosc_vdd) i(vosc_bias)
-tran 2n 9u
 
 * Five cycles from 4 us, once the reference has settled. They give the
-* frequency of fourteen cycles within 0.03% at tt, slow_cold and fast_hot, in
-* less than half the run time, which counts in the 60 runs of the mismatch
-* row.
-meas tran rail avg v(vdd) from=4u to=9u
+* frequency of fourteen cycles within 0.03% at tt, slow_cold and fast_hot.
+* The run pauses at every clk crossing of half the rail and ends with the
+* sixth pulse after 4 us, so its length is a count of cycles. 12 us only
+* bounds a run whose clock never starts.
+stop when time > 4u
+tran 2n 12u
+let half = v(vdd)[length(time)-1]/2
+let rises = 0
+let running = 1
+while running
+  delete all
+  stop when v(clk) < $&half
+  resume
+  delete all
+  if rises < 6
+    stop when v(clk) > $&half
+    resume
+    let rises = rises + 1
+  else
+    let running = 0
+  end
+  if time[length(time)-1] > 11.99u
+    let running = 0
+  end
+end
+
+meas tran rail avg v(vdd) from=4u
 let level = rail/2
 meas tran first_edge when v(clk)=$&level rise=1 td=4u
 meas tran last_edge when v(clk)=$&level rise=6 td=4u

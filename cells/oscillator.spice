@@ -28,14 +28,14 @@ xmp_dummy2   vdd       vdd       vdd    vdd   sg13_hv_pmos w=2u   l=4u    as=0.6
 
 * R_th 1.07 Mohm for V_H of 0.53 V at typical, its length centres the
 * frequency of the drawn cell
-xr_th1       threshold th1       vss          rppd w=0.5u l=264u
-xr_th2       th1       th2       vss          rppd w=0.5u l=264u
-xr_th3       th2       th3       vss          rppd w=0.5u l=264u
-xr_th4       th3       th4       vss          rppd w=0.5u l=264u
-xr_th5       th4       th5       vss          rppd w=0.5u l=264u
-xr_th6       th5       th6       vss          rppd w=0.5u l=264u
-xr_th7       th6       th7       vss          rppd w=0.5u l=264u
-xr_th8       th7       vss       vss          rppd w=0.5u l=264u
+xr_th1       threshold th1       vss          rppd w=0.5u l=257u
+xr_th2       th1       th2       vss          rppd w=0.5u l=257u
+xr_th3       th2       th3       vss          rppd w=0.5u l=257u
+xr_th4       th3       th4       vss          rppd w=0.5u l=257u
+xr_th5       th4       th5       vss          rppd w=0.5u l=257u
+xr_th6       th5       th6       vss          rppd w=0.5u l=257u
+xr_th7       th6       th7       vss          rppd w=0.5u l=257u
+xr_th8       th7       vss       vss          rppd w=0.5u l=257u
 
 * At each reset the falling ramp drags the tail, and through the pair the
 * threshold node, down by 27 to 48 mV peak to peak over the corners. The cap

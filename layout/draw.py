@@ -1197,7 +1197,7 @@ def oscillator_finish(block, router, ports):
 # oscillator
 # ---------------------------------------------------------------------------
 
-def oscillator(block, threshold_length=264.0):
+def oscillator(block, threshold_length=257.0):
     router = oscillator_router(["gain", "clkb1", "clkb2", "clk"])
 
     # C_r and the threshold filter
