@@ -26,7 +26,7 @@ xmp_dummy2   vdd       vdd       vdd    vdd   sg13_hv_pmos w=2u   l=4u    as=0.6
 * Threshold and ramp
 * ---------------------------------------------------------------------------
 
-* R_th 1.07 Mohm for V_H of 0.53 V at typical, its length centres the
+* R_th 1.04 Mohm for V_H of 0.51 V at typical, its length centres the
 * frequency of the drawn cell
 xr_th1       threshold th1       vss          rppd w=0.5u l=257u
 xr_th2       th1       th2       vss          rppd w=0.5u l=257u
