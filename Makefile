@@ -40,10 +40,10 @@ layout:
 pictures: layout
 	klayout -zz -r doc/layouts.py -rd gds=build/gds -rd out=doc/figures
 
-# crossing corners on the schematic, outside CI (about 40 minutes on 8 cores)
+# crossing corners on the extracted core, outside CI (about 40 minutes on 8 cores)
 crossings: setup layout
-	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 --schematic -j $(JOBS) --out build/signoff/crossings_loop
-	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs --schematic -j $(JOBS) --out build/signoff/crossings_blocks
+	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 -j $(JOBS) --out build/signoff/crossings_loop
+	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs -j $(JOBS) --out build/signoff/crossings_blocks
 
 # ---------------------------------------------------------------------------
 # Model and records, outside CI

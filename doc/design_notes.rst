@@ -436,15 +436,15 @@ dummies come back too.
        interdigitated
    * - oscillator
      - 26,607 um2
-     - 21 (21)
+     - 29 (29)
      - PMOS units of ibias in one row about the diode, comparator pair in its own well over its load
    * - pwm_comparator
      - 14,614 um2
-     - 17 (17)
+     - 21 (21)
      - PMOS units of ibias about the diode, NMOS sinks about their diode
    * - error_amplifier
      - 53,139 um2
-     - 29 (17)
+     - 36 (28)
      - input pair as a cross-quad (rows D A B D and D B A D, each half 50u/3u with two fingers),
        mirror and bias interdigitated, 1:7 tail with its diode in the middle
    * - feedback_divider
@@ -610,6 +610,10 @@ node down by 27 to 48 mV peak to peak over the corners. The filter capacitor ret
 of it within 10 ns and the rest returns as the tail follows the ramp, so the ramp meets the same
 level in every cycle. The oscillator bench prints it as kick_mv.
 
+The figures of this section were taken on an extraction that missed part of the comparator's
+wiring, under the metal nofill boxes of that revision. Section 9.2 gives the figures of the
+corrected extraction, on which R_th was re-centred at 257 um segments.
+
 8.2 Phase margin estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -732,7 +736,12 @@ fingers with their junction areas.
      - The delay is printed only where a crossing is found (may_fail).
 
 The closed loop holds 137 extracted transistors against 130 before, the new ones being the
-amplifier's dummies, and the oscillator and PWM comparator 27 and 21 against 21 and 17.
+amplifier's dummies. The oscillator and the PWM comparator come back one device for each of
+their 29 and 21 transistors.
+
+The oscillator and the PWM comparator still drew the metal nofill datatypes over their comparator
+rings, strings and capacitors at this revision, so part of their wiring was missing from the
+extraction. Section 9.1 gives the repair and the figures that moved.
 
 8.4 Benches
 ~~~~~~~~~~~
@@ -757,3 +766,390 @@ amplifier's dummies, and the oscillator and PWM comparator 27 and 21 against 21 
      - ngspice drops trtol from 7 to 1 when XSPICE devices are present, which takes many more
        time points at every switching edge.
      - The deck sets xtrtol to 7.
+
+9 Extraction, margin estimate and load-step bench
+-------------------------------------------------
+
+The second review of the signed-off core (design review, section 6) found wiring missing from two
+extracted blocks, a margin estimate that a drift could lift, and a model bench that repeated the
+load-step run. The repairs are recorded here.
+
+9.1 Fill exclusion and the extracted wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator and the PWM comparator marked their comparator rings, strings and MIM capacitors
+with the kit's nofill datatype on GatPoly and on Metal1 to TopMetal1. Magic reads those boxes as
+obstructions, so the wiring under them was not extracted, while DRC and LVS still passed. Every
+block now records its fill-exclusion areas in one helper of layout/draw.py, which draws NoMetFiller
+(160/0) over each area once the block is complete, and Activ and GatPoly nofill only where they lie
+at least 1 um from Activ, GatPoly, pSD, RES, SalBlock and PolyRes of the finished block. No metal
+nofill datatype is drawn. An XOR against the previous GDS is empty for the reference, the amplifier
+and the divider, and for the oscillator and the PWM comparator differs only in the fill-exclusion
+layers.
+
+tests/test_layout.py draws the five blocks and fails if a block holds any metal nofill datatype, or
+an Activ or GatPoly nofill shape within 1 um of a device or a resistor body. Planted GDS files in
+the test show that each such shape fails. On the GDS of the previous revision it finds six metal
+nofill layers and one GatPoly fault in each of the two blocks.
+
+layout/wire_estimate.py sets the extracted capacitance of each main net beside a hand estimate
+from the drawn wire, its area and edge length times the area and fringe capacitance to substrate
+of the nominal variant of the kit's Magic extraction rules. Gate poly over diffusion, resistor
+bodies and TopMetal1 over a MIM plate are left out. The estimate holds no coupling, so the
+extraction must read at or above it, and a ratio well below 1 means lost wire. On the previous
+oscillator the script reads stage 0.26 fF against 1.87 fF (0.14) and mirror 1.23 fF against
+2.95 fF (0.42). It only catches a net that lost most of its wire, because a net with much coupling
+to its neighbours still reads above the substrate-only estimate. The tables below come from
+`signoff run signoff/NAME.toml` of each block at this revision (total extracted capacitance, its
+part to vss, and the estimate, in fF).
+
+.. list-table:: oscillator
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Extracted
+     - To vss
+     - Drawn wire
+     - Ratio
+   * - ramp
+     - 29.62
+     - 12.28
+     - 16.58
+     - 1.79
+   * - threshold
+     - 26.92
+     - 14.46
+     - 20.56
+     - 1.31
+   * - stage
+     - 2.29
+     - 0.86
+     - 1.87
+     - 1.23
+   * - mirror
+     - 3.14
+     - 1.78
+     - 2.95
+     - 1.06
+   * - tail
+     - 27.51
+     - 7.63
+     - 16.81
+     - 1.64
+   * - gain
+     - 18.24
+     - 10.11
+     - 15.49
+     - 1.18
+   * - clk
+     - 9.20
+     - 6.18
+     - 7.25
+     - 1.27
+   * - ibias
+     - 47.73
+     - 10.65
+     - 32.74
+     - 1.46
+
+.. list-table:: pwm_comparator
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Extracted
+     - To vss
+     - Drawn wire
+     - Ratio
+   * - ramp
+     - 1.24
+     - 0.77
+     - 1.01
+     - 1.22
+   * - shift
+     - 9.27
+     - 7.47
+     - 8.16
+     - 1.14
+   * - stage
+     - 1.28
+     - 0.68
+     - 0.98
+     - 1.31
+   * - mirror
+     - 1.46
+     - 1.00
+     - 1.28
+     - 1.14
+   * - tail
+     - 11.35
+     - 3.98
+     - 7.72
+     - 1.47
+   * - gain
+     - 10.40
+     - 7.75
+     - 8.57
+     - 1.21
+   * - set
+     - 7.19
+     - 5.98
+     - 5.20
+     - 1.38
+   * - nbias
+     - 14.66
+     - 11.82
+     - 11.94
+     - 1.23
+   * - source
+     - 17.20
+     - 15.74
+     - 16.69
+     - 1.03
+   * - vc
+     - 2.14
+     - 1.46
+     - 0.66
+     - 3.22
+   * - ibias
+     - 21.86
+     - 6.53
+     - 13.61
+     - 1.61
+
+.. list-table:: bias_reference
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Extracted
+     - To vss
+     - Drawn wire
+     - Ratio
+   * - ngate
+     - 141.40
+     - 101.15
+     - 70.35
+     - 2.01
+   * - pgate
+     - 37.08
+     - 12.54
+     - 31.77
+     - 1.17
+   * - ptat
+     - 22.69
+     - 10.71
+     - 15.75
+     - 1.44
+   * - kick
+     - 5.95
+     - 3.09
+     - 4.55
+     - 1.31
+   * - ibias_osc
+     - 15.70
+     - 4.03
+     - 9.01
+     - 1.74
+   * - ibias_pwm
+     - 15.09
+     - 3.03
+     - 8.32
+     - 1.81
+   * - ibias_ea
+     - 13.53
+     - 2.92
+     - 7.64
+     - 1.77
+   * - ibias_drv
+     - 12.33
+     - 2.47
+     - 6.95
+     - 1.77
+
+.. list-table:: error_amplifier
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Extracted
+     - To vss
+     - Drawn wire
+     - Ratio
+   * - fb
+     - 45.54
+     - 32.61
+     - 9.75
+     - 4.67
+   * - vref
+     - 45.58
+     - 32.53
+     - 10.21
+     - 4.47
+   * - tail
+     - 44.45
+     - 21.59
+     - 40.68
+     - 1.09
+   * - mirror
+     - 70.48
+     - 7.00
+     - 38.85
+     - 1.81
+   * - vc
+     - 62.77
+     - 30.34
+     - 44.00
+     - 1.43
+   * - zero
+     - 70.60
+     - 62.59
+     - 14.57
+     - 4.85
+   * - nbias
+     - 38.28
+     - 21.99
+     - 28.77
+     - 1.33
+   * - ibias
+     - 10.31
+     - 1.25
+     - 7.38
+     - 1.40
+   * - en
+     - 9.09
+     - 1.50
+     - 7.89
+     - 1.15
+
+The joints of the divider have no schematic name in the extracted netlist and are listed by
+Magic's names. net_7_5_n0_43 is the joint at the bottom of the string, the other three are joints
+at its top.
+
+.. list-table:: feedback_divider
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Extracted
+     - To vss
+     - Drawn wire
+     - Ratio
+   * - fb
+     - 1.59
+     - 1.29
+     - 1.65
+     - 0.96
+   * - top
+     - 0.64
+     - 0.45
+     - 0.61
+     - 1.04
+   * - net_10_203
+     - 1.53
+     - 1.22
+     - 1.63
+     - 0.94
+   * - net_2_5_203
+     - 1.45
+     - 1.04
+     - 1.45
+     - 1.00
+   * - net_5_203
+     - 1.50
+     - 0.92
+     - 1.46
+     - 1.03
+   * - net_7_5_n0_43
+     - 0.56
+     - 0.45
+     - 0.66
+     - 0.85
+
+No net reads far below its estimate. The ratios of 4.5 to 4.9 on the amplifier's fb, vref and zero
+nets and of 2.0 on the reference's ngate were not traced. They are most likely metal over the
+large gates, which Magic counts against the gate poly, and over the MIM plates, both left out of
+the estimate.
+
+9.2 Oscillator on the corrected extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its wiring extracted the oscillator's comparator is slower (t_d 21.8 ns against 17.3 ns at
+tt, 29.4 ns against 23.1 ns at slow_cold), and the band moved down to 1.603 to 2.273 MHz at 1.6 V.
+R_th was re-centred by scaling the ramp part of the period so that both 3-sigma ends of the
+mismatch row have the same room. Room is (mean - 3 sigma) / 1.5 MHz - 1 at slow_cold and
+1 - (mean + 3 sigma) / 2.5 MHz at fast_hot, both at 1.6 V. The further draw was made outside CI by
+`signoff sim signoff/oscillator.toml oscillator --corner slow_cold,fast_hot --at vdd=1.6 --seed 2`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Attempt
+     - Change
+     - Result
+   * - 0
+     - R_th segments of 264 um, wiring extracted
+     - 1.603, 1.895 and 2.273 MHz at slow_cold, tt and fast_hot on 1.6 V.
+   * - 1
+     - R_th segments of 257 um, the row's samples
+     - slow_cold: mean 1.6412 MHz, sigma 1.55%, mean - 3 sigma 1.5652 MHz, 4.35% of room.
+       fast_hot: mean 2.3287 MHz, sigma 0.83%, mean + 3 sigma 2.3868 MHz, 4.53% of room. Kept.
+   * - 1
+     - The same design, a second draw (seed 2)
+     - slow_cold: mean 1.6341 MHz, sigma 2.30%, mean - 3 sigma 1.5214 MHz, 1.4% of room.
+       fast_hot: mean 2.3231 MHz, sigma 1.29%, mean + 3 sigma 2.4131 MHz, 3.5% of room.
+
+The aim of 3% of room at both ends is met on the row's samples and missed at slow_cold on the
+second draw, where no length of R_th can meet it, because its low end needs the frequency raised
+by 1.55% and its high end allows 0.49% at most. The spread comes from the comparator's delay,
+which runs from 6.4 to 48.4 ns over the second draw at slow_cold (sigma 10.6 ns, 1.7% of the
+period) and from 12.1 to 54.7 ns over the row's samples (sigma 8.6 ns). Against a ramp slope of
+about 0.8 mV/ns that matches a comparator offset of 7 to 8 mV, which points at the input pair and
+its mirror load. A comparator whose inputs are swapped every cycle, a larger pair or a
+pre-amplifier was not tried, because each needs R_th re-centred and two mismatch draws of about
+45 CPU-minutes each. The mismatch row itself is met with 4.3% and 4.5% of room.
+
+The figures of the kept design, extracted, from `signoff run signoff/oscillator.toml` and
+`signoff/pwm_comparator.toml` at this revision, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+   * - frequency at 1.6 V
+     - 1.6423 MHz
+     - 1.9428 MHz
+     - 2.3298 MHz
+   * - frequency at 1.8 V
+     - 1.6417 MHz
+     - 1.9414 MHz
+     - 2.3264 MHz
+   * - frequency at 2.0 V
+     - 1.6427 MHz
+     - 1.9405 MHz
+     - 2.3231 MHz
+   * - comparator delay t_d (1.6 V at the ends, 1.8 V at tt)
+     - 29.37 ns
+     - 21.78 ns
+     - 16.26 ns
+   * - PWM comparator delay
+     - 14.72 ns
+     - 13.76 ns
+     - 12.96 ns
+
+At tt and 1.8 V the reset pulse t_p is 10.17 ns, so t_d + t_p is 6.20% of the 515.1 ns period
+against the plan's 5%, V_H is 0.513 V and the oscillator draws 3.87 uA besides its bias line
+(3.99 uA at 2.0 V), within its 4.0 uA budget. The threshold kick is 28.7 to 48.8 mV peak to peak
+over the nine corner points.
+
+The oscillator bench now pauses at every clock crossing after 4 us (ngspice `stop when` and
+`resume`) and ends with the sixth pulse, instead of running to 9 us. A clock that never starts
+still ends at 12 us. Side by side on the same decks, one run took 41.0 s of CPU against 55.2 s at
+tt, 36.4 s against 40.1 s at slow_cold and 37.2 s against 53.4 s at fast_hot, and the frequency
+moved by less than 1e-6 of itself.
