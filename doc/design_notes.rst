@@ -1153,3 +1153,33 @@ The oscillator bench now pauses at every clock crossing after 4 us (ngspice `sto
 still ends at 12 us. Side by side on the same decks, one run took 41.0 s of CPU against 55.2 s at
 tt, 36.4 s against 40.1 s at slow_cold and 37.2 s against 53.4 s at fast_hot, and the frequency
 moved by less than 1e-6 of itself.
+
+9.5 Run time
+~~~~~~~~~~~~
+
+Two looser settings were tried on the long runs, each as a scratch configuration outside signoff/
+(build/trial) on the extracted core of the revision before the fill-exclusion repair, with the
+closed-loop decks as they are in CI. A setting was to be kept only if all ten long runs finished
+and every figure moved by less than 0.01% of 1.8 V and 1 degree of margin. Neither finished all
+ten, so both were dropped and the configuration keeps reltol 1e-4, trtol 7 and chgtol 1e-15.
+
+.. list-table:: Tolerance attempts on the ten long runs
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Result
+   * - trtol 14, xtrtol 14 in the loop deck
+     - The loop at tt, 0.35 V stopped at 42.8 us with 'timestep too small' in the rectifier. The
+       other runs were stopped once that had happened.
+   * - reltol 2e-4
+     - The load step at slow_cold stopped at 128.8 us with 'timestep too small' at the reference's
+       start-up node (kick). The other runs were stopped once that had happened.
+
+An earlier release was judged on the load-step record at slow_cold and the loop record at tt
+(the corners with the slowest and the fastest bias). The clock period is within 0.01% of its
+final value and VC within 0.1 mV of the rail 12 us after the start at slow_cold (9.7 us at tt), and
+the pre-charged output sits at 1.7498 V from 5.4 us. The 25 us before the release hold only 6.3%
+of the time points of the load-step run, because neither the switch nor the rectifier moves, so a
+release at 15 us would save about 2.5% of each long run. It was not made, because it would change
+the sequence of every closed-loop bench, the model and the documents for less than 4 CPU-minutes.
