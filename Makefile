@@ -13,7 +13,7 @@ VENV    := build/venv
 PYTHON  := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop test unit signoff layout pictures crossings bench model sweep stability records plots setup clean
+.PHONY: loop test unit signoff layout pictures crossings bench agreement sweep stability records plots setup clean
 
 # closed loop at typical, 0.5 V input (about 14 minutes)
 loop: setup layout
@@ -45,14 +45,16 @@ crossings: setup layout
 # Model and records, outside CI
 # ---------------------------------------------------------------------------
 
-# The model bench writes the block parameters of each corner into its run
-# folder. `make test` leaves them under build/signoff/lubro, `make model`
-# under build/signoff/model (about 10 minutes on 3 cores).
+# The load-step bench writes the block parameters of each corner into its
+# run folder. `make test` leaves them under build/signoff/lubro, `make
+# agreement` under build/signoff/agreement, where model/compare.py tabulates
+# the model against the transistors (about 45 CPU-minutes).
 MODEL_RUNS       ?= build/signoff/lubro
-MODEL_PARAMETERS ?= $(MODEL_RUNS)/spec/model/{corner}_vin_0.5/parameters.json
+MODEL_PARAMETERS ?= $(MODEL_RUNS)/spec/loadstep/{corner}_vin_0.5/parameters.json
 
-model: setup layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/signoff/model
+agreement: setup layout
+	$(SIGNOFF) sim $(CONFIG) loadstep --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/signoff/agreement
+	$(PYTHON) model/compare.py --runs build/signoff/agreement/spec/loadstep
 
 # input and load sweeps of the model into doc/records (about 15 minutes on 6 cores)
 sweep: setup

@@ -25,6 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
 
 import cycles  # noqa: E402
+import loadstep_bench  # noqa: E402
 import loop_record  # noqa: E402
 import post  # noqa: E402
 import records  # noqa: E402
@@ -42,10 +43,13 @@ DISCONTINUOUS = "highest_discontinuous_ma"
 INPUT_RANGE_V = (0.35, 0.65)
 
 STARTUP_STOP_US = 130.0
-STEP_UA = 180.0
-STEP_US = 100.0
-STEP_STOP_US = 185.0
 STEP_VIEW_US = 80.0
+
+# sequence of the load-step bench, whose record the load-step curve shows
+RELEASE_US = 1e6 * loadstep_bench.RELEASE
+STEP_UA = 1e6 * loadstep_bench.SINK
+STEP_US = 1e6 * loadstep_bench.STEP
+STEP_STOP_US = 1e6 * loadstep_bench.STOP
 
 TRANSISTORS = "transistors, extracted core"
 MODEL = "model"
@@ -447,10 +451,10 @@ def startup_release(arguments):
 def load_step(arguments):
     loop = read_loop_run(arguments.loadstep_record)
     model = model_run(arguments.parameters, Path(arguments.work) / "loadstep",
-                      sink_ua=STEP_UA, sink_us=STEP_US, stop_us=STEP_STOP_US)
+                      sink_ua=STEP_UA, sink_us=STEP_US, stop_us=STEP_STOP_US, release_us=RELEASE_US)
 
     step = loop.step_time()
-    check_timing(arguments.loadstep_record, 1e6 * loop.release, run.RELEASE_US, "EN rises")
+    check_timing(arguments.loadstep_record, 1e6 * loop.release, RELEASE_US, "EN rises")
     check_timing(arguments.loadstep_record, 1e6 * step, STEP_US, "the load step comes")
     check_reaches(arguments.loadstep_record, 1e6 * loop.time[-1], STEP_STOP_US, 1e-3)
     shown = loop.time >= STEP_VIEW_US * 1e-6
@@ -725,7 +729,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/plots", help="folder of the model runs")
     parser.add_argument("--loop-record", default="build/signoff/lubro/spec/loop/tt_vin_0.5/loop.data")
     parser.add_argument("--loadstep-record", default="build/signoff/lubro/spec/loadstep/tt_vin_0.5/loadstep.data")
-    parser.add_argument("--parameters", default="build/signoff/model/spec/model/tt_vin_0.5/parameters.json",
+    parser.add_argument("--parameters", default="build/signoff/lubro/spec/loadstep/tt_vin_0.5/parameters.json",
                         help="model parameters at tt")
     parser.add_argument("--sweep", default="doc/records/sweep_{corner}.csv", help="{corner} is replaced")
     parser.add_argument("--corners", default=",".join(CORNERS))

@@ -54,7 +54,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the model at the input of a transistor record and compare.")
     parser.add_argument("--transistors", default="doc/records/loop_045_transistors.csv")
     parser.add_argument("--vin", type=float, default=0.45)
-    parser.add_argument("--parameters", default="build/signoff/lubro/spec/model/tt_vin_0.5/parameters.json")
+    parser.add_argument("--parameters", default="build/signoff/lubro/spec/loadstep/tt_vin_0.5/parameters.json")
     parser.add_argument("--record", default="doc/records/model_045.csv")
     parser.add_argument("--work", default="build/check_input")
     arguments = parser.parse_args(argv)

@@ -126,7 +126,7 @@ def compile_model(out):
 
 
 def simulate(parameters, out, vin, rload=10e3, sink_ua=0.0, sink_us=None, stop_us=None,
-             tones_khz=(), tone_mv=0.0, image=None, name="cycles"):
+             tones_khz=(), tone_mv=0.0, image=None, name="cycles", release_us=RELEASE_US):
     """Run the model once and return the path of its cycle record."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -140,7 +140,7 @@ def simulate(parameters, out, vin, rload=10e3, sink_ua=0.0, sink_us=None, stop_u
     records = out / f"{name}.csv"
     arguments = [f"+{key}={parameters[key]:.9g}" for key in PARAMETERS]
     arguments += [f"+vin={vin:.9g}", f"+rload_ohms={rload:.9g}", f"+stop_us={stop_us:.9g}",
-                  f"+sink_ua={sink_ua:.9g}", f"+records={records}"]
+                  f"+sink_ua={sink_ua:.9g}", f"+release_us={release_us:.9g}", f"+records={records}"]
     if sink_us is not None:
         arguments.append(f"+sink_us={sink_us:.9g}")
     arguments += [f"+tone{k}_khz={tone:.9g}" for k, tone in enumerate(tones_khz, start=1)]

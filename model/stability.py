@@ -55,7 +55,7 @@ def measure_set(task):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain of the LUBRO model by reference tones.")
-    parser.add_argument("--parameters", default="build/signoff/lubro/spec/model/tt_vin_0.5/parameters.json")
+    parser.add_argument("--parameters", default="build/signoff/lubro/spec/loadstep/tt_vin_0.5/parameters.json")
     parser.add_argument("--vin", type=float, default=0.5)
     parser.add_argument("--record", default="doc/records/loop_gain_model.csv")
     parser.add_argument("--work", default="build/stability")

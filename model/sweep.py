@@ -116,7 +116,7 @@ def write_corner(path, corner, source, command, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep the LUBRO model over input and load.")
-    parser.add_argument("--parameters", default="build/signoff/lubro/spec/model/{corner}_vin_0.5/parameters.json",
+    parser.add_argument("--parameters", default="build/signoff/lubro/spec/loadstep/{corner}_vin_0.5/parameters.json",
                         help="parameter file of each corner, {corner} is replaced")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--records", default="doc/records")
@@ -136,8 +136,8 @@ def main(argv=None):
             for vin in inputs:
                 run.check_range(parameters[corner], vin=vin, rload=min(LOADS))
         except run.ModelError as error:
-            print(f"error: {error}. The model bench writes this file: "
-                  f"signoff run signoff/lubro.toml, or signoff sim signoff/lubro.toml model --corner {corner}",
+            print(f"error: {error}. The load-step bench writes this file: "
+                  f"signoff run signoff/lubro.toml, or signoff sim signoff/lubro.toml loadstep --corner {corner}",
                   file=sys.stderr)
             return 1
 
@@ -148,7 +148,7 @@ def main(argv=None):
 
     records = Path(arguments.records)
     records.mkdir(parents=True, exist_ok=True)
-    summary = header("every corner below", "the model bench of each corner", command)
+    summary = header("every corner below", "the load-step bench of each corner", command)
     summary.append("corner,vin_v,highest_load_ohms,highest_load_ma,first_failing_ohms,efficiency_pct,"
                    "highest_discontinuous_ohms,highest_discontinuous_ma")
     for index, corner in enumerate(corners):

@@ -1,42 +1,53 @@
 # ---------------------------------------------------------------------------
-# test_model_compare.py  transistor figures of the model bench's loop
+# test_model_compare.py  agreement table and the record of one input
 # ---------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
 import compare
-import cycles
+import loadstep_bench
 from synthetic import Record
 
 
-def test_settled_figures_of_a_known_record(tmp_path):
-    # 1 mA from the 0.5 V source is 500 uW, and 1.8 V into 10 kohm is 324 uW.
-    record = Record(stop=140e-6, step=400e-6)
-    record.current[:] = 1e-3
-    record.vout[record.cycle_index() % 2 == 1] = 1.81
-    result = compare.transistor_figures(record.write(tmp_path / "loop.data"))
-    assert result["settled_v"] == pytest.approx(1.805, abs=1e-4)
-    assert result["efficiency_pct"] == pytest.approx(100 * (1.8**2 + 1.81**2) / 2 / 10e3 / 500e-6, rel=1e-3)
-    assert result["vc_v"] == pytest.approx(1.3)
-    assert result["idle_ns"] == pytest.approx(500, abs=1)
+def run_folder(tmp_path, model_level=1.8, model=True):
+    """A load-step run folder with a transistor record and, if asked, a model record."""
+    record = Record(stop=loadstep_bench.STOP, step=loadstep_bench.STEP)
+    later = record.time - record.step
+    record.vout[(later > 0) & (later <= 5e-6)] = 1.782
+    record.write(tmp_path / "loadstep.data")
+    if model:
+        edges = np.arange(0.1e-6, loadstep_bench.STOP, 0.5e-6)
+        starts = np.concatenate(([0.0], edges[:-1]))
+        low = np.where(starts >= loadstep_bench.STEP, 1.7856, model_level - 0.001)
+        rows = [f"{1e9 * a:.4f},{1e9 * b:.4f},{model_level:.7f},{c:.7f}" for a, b, c in zip(starts, edges, low)]
+        (tmp_path / "model").mkdir()
+        (tmp_path / "model" / "cycles.csv").write_text("start_ns,end_ns,vout_v,vout_min_v\n" + "\n".join(rows) + "\n")
+    return tmp_path
 
 
-def test_busy_switch_shortens_the_idle_time(tmp_path):
-    record = Record(stop=140e-6, step=400e-6)
-    record.current[:] = 1e-3
-    phase = np.mod(record.time - record.offset, record.period)
-    record.gate[phase < 200e-9] = 1.8
-    result = compare.transistor_figures(record.write(tmp_path / "loop.data"))
-    # each edge of the sampled gate costs up to one 5 ns sample
-    assert result["idle_ns"] == pytest.approx(300, abs=6)
+def test_figures_of_a_known_run(tmp_path):
+    found = compare.corner_figures(run_folder(tmp_path, model_level=1.809))
+    assert found["window_v"] == pytest.approx(1.8, abs=1e-4)
+    assert found["model_window_v"] == pytest.approx(1.809, abs=1e-6)
+    assert found["model_error_pct"] == pytest.approx(0.5, abs=0.01)
+    assert found["droop_pct"] == pytest.approx(1.0, abs=0.01)
+    assert found["model_droop_pct"] == pytest.approx(100 * (1.809 - 1.7856) / 1.8, abs=1e-3)
+    assert found["model_droop_error_pct"] == pytest.approx(30, abs=1.5)
 
 
-def test_record_too_short_for_the_window_fails(tmp_path):
-    record = Record(stop=100e-6, step=400e-6)
-    record.current[:] = 1e-3
-    with pytest.raises(cycles.WindowError):
-        compare.transistor_figures(record.write(tmp_path / "loop.data"))
+def test_run_without_a_model_record_fails(tmp_path):
+    with pytest.raises(loadstep_bench.BenchError, match="model:"):
+        compare.corner_figures(run_folder(tmp_path, model=False))
+
+
+def test_missing_corner_writes_no_record(tmp_path, capsys):
+    (tmp_path / "tt_vin_0.5").mkdir()
+    run_folder(tmp_path / "tt_vin_0.5")
+    record = tmp_path / "agreement.csv"
+    assert compare.main(["--runs", str(tmp_path), "--record", str(record)]) == 1
+    assert "slow_cold" in capsys.readouterr().err
+    assert not record.exists()
 
 
 # ---------------------------------------------------------------------------
