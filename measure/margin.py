@@ -2,6 +2,7 @@
 # margin.py  phase margin estimated from a load-step response
 # ---------------------------------------------------------------------------
 
+import argparse
 import math
 from dataclasses import dataclass
 from functools import lru_cache
@@ -14,7 +15,7 @@ from scipy.signal import tf2ss
 # modulator delays tried, in cycles
 DELAYS         = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
 PADE_ORDER     = 3
-REFINED_STARTS = 2
+REFINED_STARTS = 3
 
 # responses refused
 LEAST_CYCLES   = 40
@@ -27,11 +28,27 @@ NEAR_RATIO        = 1.5
 WIDEST_SPREAD_DEG = 5.0
 SPREADS           = 2.0
 
+# The model's own error (the delay's Pade approximant against the cycle means of a true delay)
+# joins every fit's standard error, so that a fit without noise still reads below the truth.
+MODEL_SPREAD_DEG  = 0.3
+
 # Bounds of the fitted loop, in Hz. The converter pole stays below 1 kHz, above the 0.4 to 0.8 kHz of
 # the stage at 180 to 360 uA. Left free, it trades against the zero and the crossover along fits of
-# equal residual whose margins reach 20 degrees higher.
-BOUNDS_HZ = {"crossover": (2e3, 250e3), "zero": (300.0, 100e3), "pole": (3e3, 20e6), "plant": (10.0, 1e3)}
+# equal residual whose margins reach 20 degrees higher. The zero stays above 4.5 kHz, the lowest
+# that the corners' R1 and C1 allow. A fit that ends there is refused, because a drift or a
+# right-half-plane zero lowers it to lift the margin.
+BOUNDS_HZ = {"crossover": (2e3, 250e3), "zero": (4.5e3, 100e3), "pole": (3e3, 20e6), "plant": (10.0, 1e3)}
 NAMES = tuple(BOUNDS_HZ)
+
+# Departures from the known structure that a fit may take, with their bounds: a drift before the
+# step with its own time constant in s, and a right-half-plane zero in Hz. A fit with one stands in
+# for the plain fits only where it takes the residual below this share of theirs.
+EXTRA_BOUNDS = {"drift": (0.25e-3, 1.0), "rhp": (2e3, 20e6)}
+EXTRA_STARTS = {"drift": (0.5e-3, 5e-3, 1.0), "rhp": (50e3, 300e3, 2e6)}
+EXTRA_GAIN   = 0.5
+
+# A right-half-plane zero below this many crossovers is refused, not read.
+RHP_CROSSOVERS = 10.0
 
 
 class FitError(Exception):
@@ -50,18 +67,20 @@ def margin_from_damping(zeta):
 
 @dataclass(frozen=True)
 class Loop:
-    """Integrator, R1 C1 zero, C2 pole, converter pole and modulator delay, scaled to cross at crossover."""
+    """Integrator, R1 C1 zero, C2 pole, converter pole and modulator delay, scaled to cross at
+    crossover, with a right-half-plane zero in the converter where rhp is finite."""
 
     crossover: float
     zero: float
     pole: float
     plant: float
     delay: float
+    rhp: float = math.inf
 
     @property
     def margin(self):
         lag = (math.atan(self.crossover / self.plant) - math.atan(self.crossover / self.zero)
-               + math.atan(self.crossover / self.pole))
+               + math.atan(self.crossover / self.pole) + math.atan(self.crossover / self.rhp))
         return 90 - math.degrees(lag) - 360 * self.crossover * self.delay
 
 
@@ -93,9 +112,11 @@ def step_means(loop, width, first, count, settling=False):
     """
     turn = 2 * math.pi * width
     crossover, zero, pole, plant = turn * loop.crossover, turn * loop.zero, turn * loop.pole, turn * loop.plant
+    rhp = turn * loop.rhp
     template, delay_b, delay_c, delay_d = _template(round(loop.delay / width, 9))
     crossing = 1j * crossover
-    scale = abs(crossing + plant) * abs(crossing * (1 + crossing / pole) / (1 + crossing / zero))
+    scale = (abs(crossing + plant) * abs(crossing * (1 + crossing / pole) / (1 + crossing / zero))
+             / abs(1 - crossing / rhp))
 
     matrix = template.copy()
     drive = scale * delay_d
@@ -107,19 +128,28 @@ def step_means(loop, width, first, count, settling=False):
     matrix[3:, 1] += delay_b * pole
     matrix[3:, 2] += delay_b * pole / zero
 
+    # A right-half-plane zero takes part of the drive straight to the sensed output.
+    through = np.zeros(len(matrix))
+    if math.isfinite(rhp):
+        through[1:] = matrix[0, 1:] / rhp
+        matrix[0, 1:] *= 1 + plant / rhp
+        matrix[2] += through
+    sensed = -through
+    sensed[0] += 1.0
+
     # Each cycle mean is the settled state plus a sum of closed-loop modes, so no step is integrated.
     load = np.zeros(len(matrix))
     load[0] = 1.0
     try:
         settled = np.linalg.solve(matrix, load)
         rates, modes = np.linalg.eig(matrix)
-        terms = modes[0] * np.linalg.solve(modes, -settled) * np.expm1(rates) / rates
+        terms = (sensed @ modes) * np.linalg.solve(modes, -settled) * np.expm1(rates) / rates
     except (np.linalg.LinAlgError, FloatingPointError, ZeroDivisionError) as error:
         raise FitError(f"the loop model has no settled state: {error}") from None
     if not np.all(np.isfinite(terms)) or np.sum(np.abs(terms)) > 1e8 * (abs(terms.sum().real) + 1e-12):
         raise FitError("the loop model has repeated closed-loop poles")
     waves = np.exp(np.outer(first + np.arange(count), rates))
-    response = settled[0] + (waves @ terms).real
+    response = sensed @ settled + (waves @ terms).real
     if not settling:
         return response
     slowest = np.argmax(rates.real)
@@ -153,16 +183,26 @@ def _checked(t, y):
     return t, y, width
 
 
-def _columns(t, width, parameters, delay):
-    loop = Loop(*np.exp(parameters), delay=delay * width)
+def _loop(parameters, extras, delay):
+    """The loop and the drift's time constant (none without a drift) from a fit's parameters."""
+    values = dict(zip(extras, np.exp(parameters[4:])))
+    return Loop(*np.exp(parameters[:4]), delay=delay, rhp=values.get("rhp", math.inf)), values.get("drift")
+
+
+def _columns(t, width, parameters, extras, delay):
+    loop, drift_time = _loop(parameters, extras, delay * width)
     response, slowest = step_means(loop, width, t[0] / width - 0.5, len(t), settling=True)
-    return np.column_stack([np.ones_like(t), response, slowest])
+    columns = [np.ones_like(t), response, slowest]
+    if drift_time is not None:
+        # straight as the time constant grows, so the column stays well scaled
+        columns.append(-np.expm1(-t / drift_time) * drift_time / t[-1])
+    return np.column_stack(columns)
 
 
-def _residual(t, y, width, parameters, delay):
+def _residual(t, y, width, parameters, extras, delay):
     # an unstable or degenerate loop explains none of the response
     try:
-        columns = _columns(t, width, parameters, delay)
+        columns = _columns(t, width, parameters, extras, delay)
     except FitError:
         return y - np.mean(y)
     try:
@@ -172,78 +212,99 @@ def _residual(t, y, width, parameters, delay):
     return y - columns @ coefficients
 
 
-def _starts():
-    for crossover in np.geomspace(5e3, 120e3, 6):
-        for zero in (1.5e3, 4e3, 10e3):
-            for pole in (30e3, 120e3, 1e6):
-                for plant in (100.0, 1e3):
-                    yield np.log([crossover, zero, pole, plant])
+START_CROSSOVERS = tuple(np.geomspace(5e3, 120e3, 12))
+START_ZEROS      = (5e3, 10e3, 30e3)
+START_POLES      = (30e3, 120e3, 1e6)
+START_PLANTS     = (100.0, 1e3)
+
+
+def _starts(extras):
+    middle = [EXTRA_STARTS[name][len(EXTRA_STARTS[name]) // 2] for name in extras]
+    for crossover in START_CROSSOVERS:
+        for zero in START_ZEROS:
+            for pole in START_POLES:
+                for plant in START_PLANTS:
+                    yield np.log([crossover, zero, pole, plant] + middle)
 
 
 @dataclass(frozen=True)
 class Fit:
-    """A fitted loop, the standard error of its margin in degrees and its rms residual as a share of the span."""
+    """A fitted loop, the standard error of its margin in degrees, its rms residual as a share of the
+    span and the time constant of the drift taken with it (none without one)."""
 
     loop: Loop
     spread: float
     residual: float
+    drift_time: float | None = None
 
     @property
     def estimate(self):
-        return self.loop.margin - SPREADS * self.spread
+        return self.loop.margin - SPREADS * math.hypot(self.spread, MODEL_SPREAD_DEG)
+
+    @property
+    def point(self):
+        return np.log([self.loop.crossover, self.loop.zero, self.loop.pole, self.loop.plant])
 
 
-def fit(t, y, delay=1.0, start=None):
+def fit(t, y, delay=1.0, starts=(), extras=()):
     """Loop of the known structure whose closed-loop answer best fits the cycle means after a load step.
 
     t holds the mid times of the cycles from the step and y their means. The modulator delay is held
     at the given number of cycles. Besides the step answer and an offset, the fit may take any amount
-    of the loop's slowest mode, because the output can still be settling when the load steps. A start
-    (the log of crossover, zero, pole and plant in Hz) joins the best points of a coarse grid.
+    of the loop's slowest mode, because the output can still be settling when the load steps. The
+    extras ("drift", "rhp") add an exponential drift of its own time constant and a right-half-plane
+    zero. Starts (the logs of crossover, zero, pole and plant in Hz, then of the extras) join the
+    best points of a coarse grid.
     """
     t, y, width = _checked(t, y)
     y = (y - np.mean(y)) / np.ptp(y)
-    lower = np.log([BOUNDS_HZ[name][0] for name in NAMES])
-    upper = np.log([BOUNDS_HZ[name][1] for name in NAMES])
+    lower = np.log([BOUNDS_HZ[name][0] for name in NAMES] + [EXTRA_BOUNDS[name][0] for name in extras])
+    upper = np.log([BOUNDS_HZ[name][1] for name in NAMES] + [EXTRA_BOUNDS[name][1] for name in extras])
 
     def residual(parameters):
-        return _residual(t, y, width, parameters, delay)
+        return _residual(t, y, width, parameters, extras, delay)
 
-    scored = sorted((float(np.sum(residual(point) ** 2)), tuple(point)) for point in _starts())
-    starts = [np.array(point) for _, point in scored[:REFINED_STARTS]]
-    if start is not None:
-        starts.append(np.clip(start, lower + 1e-6, upper - 1e-6))
+    grid = [np.clip(point, lower, upper) for point in _starts(extras)]
+    scored = sorted((float(np.sum(residual(point) ** 2)), k) for k, point in enumerate(grid))
+    chosen = [grid[k] for _, k in scored[:REFINED_STARTS]] + [np.asarray(point) for point in starts]
     best = None
-    for point in starts:
-        solution = least_squares(residual, point, bounds=(lower, upper), diff_step=1e-4,
-                                 ftol=1e-7, xtol=1e-7, max_nfev=100)
+    for point in chosen:
+        solution = least_squares(residual, np.clip(point, lower + 1e-6, upper - 1e-6), bounds=(lower, upper),
+                                 diff_step=1e-4, ftol=1e-7, xtol=1e-7, max_nfev=100)
         if best is None or solution.cost < best.cost:
             best = solution
 
-    loop = Loop(*np.exp(best.x), delay=delay * width)
+    loop, drift_time = _loop(best.x, extras, delay * width)
     left = residual(best.x)
-    return Fit(loop, _margin_spread(best, left, width, delay), float(np.sqrt(np.mean(left**2))))
+    spread = _margin_spread(best, left, extras, delay * width, upper - lower)
+    return Fit(loop, spread, float(np.sqrt(np.mean(left**2))), drift_time)
 
 
-def _margin_spread(solution, residual, width, delay):
+def _margin_spread(solution, residual, extras, delay, ranges):
     """Standard error of the fitted loop's margin, from the fit's covariance.
 
-    Parameters held at a bound are left out, because the fit could not move them.
+    Parameters held at a bound are left out, because the fit could not move them. The bounds also
+    cap each parameter's standard error at that of an even spread over its range, so that a poorly
+    determined converter pole cannot swamp the rest.
     """
     free = solution.active_mask == 0
     if not free.any():
         return 0.0
     jacobian = solution.jac[:, free]
-    degrees = len(residual) - np.count_nonzero(free) - 3
+    linear = 3 + ("drift" in extras)
+    degrees = len(residual) - np.count_nonzero(free) - linear
     variance = float(np.sum(residual**2)) / max(degrees, 1)
     covariance = variance * np.linalg.pinv(jacobian.T @ jacobian)
+    widest = ranges[free] / math.sqrt(12)
+    shrink = np.minimum(1.0, widest / np.sqrt(np.maximum(np.diag(covariance), 1e-300)))
+    covariance *= np.outer(shrink, shrink)
 
     gradient = np.zeros(np.count_nonzero(free))
     for k, index in enumerate(np.nonzero(free)[0]):
         nudge = np.zeros_like(solution.x)
         nudge[index] = 1e-5
-        upper = Loop(*np.exp(solution.x + nudge), delay=delay * width).margin
-        lower = Loop(*np.exp(solution.x - nudge), delay=delay * width).margin
+        upper = _loop(solution.x + nudge, extras, delay)[0].margin
+        lower = _loop(solution.x - nudge, extras, delay)[0].margin
         gradient[k] = (upper - lower) / 2e-5
     return float(math.sqrt(max(gradient @ covariance @ gradient, 0.0)))
 
@@ -252,29 +313,119 @@ def _margin_spread(solution, residual, width, delay):
 # Estimate
 # ---------------------------------------------------------------------------
 
-def fits(t, y):
-    """One fit for each modulator delay that the loop may have."""
-    found, start = [], None
-    for delay in DELAYS:
-        found.append(fit(t, y, delay, start))
-        loop = found[-1].loop
-        start = np.log([loop.crossover, loop.zero, loop.pole, loop.plant])
+def _extended(found, extras):
+    values = {"drift": found.drift_time, "rhp": found.loop.rhp}
+    return np.append(found.point, np.log([values[name] for name in extras]))
+
+
+def fits(t, y, extras=(), plain=None):
+    """One fit for each modulator delay that the loop may have, each started from the last.
+
+    With extras, each also starts from the plain fit at its delay (in plain), with each start of the
+    extras.
+    """
+    found = []
+    for k, delay in enumerate(DELAYS):
+        starts = [_extended(found[-1], extras)] if found else []
+        if extras and plain is not None:
+            for values in zip(*(EXTRA_STARTS[name] for name in extras)):
+                starts.append(np.append(plain[k].point, np.log(values)))
+        found.append(fit(t, y, delay, starts, extras))
     return found
+
+
+def candidates(t, y):
+    """The fits from which the figure is taken: the plain ones, or those with a departure from the
+    structure where it halves their residual.
+
+    Each departure is first tried at the delay of the closest plain fit alone, and fitted at every
+    delay only where it halves the residual there.
+    """
+    plain = fits(t, y)
+    chosen = plain
+    nearest = min(range(len(plain)), key=lambda k: plain[k].residual)
+    for name in EXTRA_BOUNDS:
+        starts = [np.append(plain[nearest].point, math.log(value)) for value in EXTRA_STARTS[name]]
+        trial = fit(t, y, DELAYS[nearest], starts, (name,))
+        if trial.residual < EXTRA_GAIN * min(candidate.residual for candidate in chosen):
+            chosen = fits(t, y, (name,), plain)
+    return chosen
 
 
 def phase_margin(t, y):
     """Phase margin in degrees, the lowest estimate among the fits that explain the response.
 
     A delay longer than the true one can fit just as closely and read high, so every delay whose fit
-    comes near the best one is kept and the lowest margin, less two standard errors, is taken.
+    comes near the best one is kept and the lowest margin, less two standard errors, is taken. A
+    family with a departure stands in for the plain fits only where it halves their residual,
+    because its freedom widens the margin's standard error.
     """
-    candidates = fits(t, y)
-    closest = min(candidate.residual for candidate in candidates)
-    if closest > WORST_RESIDUAL:
-        raise FitError(f"the loop model leaves {100 * closest:.1f}% of the response unexplained")
-    near = [candidate for candidate in candidates if candidate.residual <= NEAR_RATIO * closest]
+    found = candidates(t, y)
+    closest = min(found, key=lambda candidate: candidate.residual)
+    if closest.residual > WORST_RESIDUAL:
+        raise FitError(f"the loop model leaves {100 * closest.residual:.1f}% of the response unexplained")
+    if closest.loop.rhp < RHP_CROSSOVERS * closest.loop.crossover:
+        raise FitError(f"the response holds a right-half-plane zero near {closest.loop.rhp / 1e3:.0f} kHz, "
+                       f"within {RHP_CROSSOVERS:.0f} times the {closest.loop.crossover / 1e3:.1f} kHz crossover")
+    floor = BOUNDS_HZ["zero"][0]
+    if closest.loop.zero < 1.001 * floor:
+        raise FitError(f"the fit puts the R1 C1 zero at its floor of {floor / 1e3:.1f} kHz, the lowest "
+                       "that the corners allow, so the response holds more than the loop")
+    near = [candidate for candidate in found if candidate.residual <= NEAR_RATIO * closest.residual]
     lowest = min(near, key=lambda candidate: candidate.estimate)
     if lowest.spread > WIDEST_SPREAD_DEG:
         raise FitError(f"the fit leaves the margin undecided ({lowest.loop.margin:.1f} deg, "
                        f"standard error {lowest.spread:.1f} deg)")
     return lowest.estimate
+
+
+# ---------------------------------------------------------------------------
+# Cycle means on file
+# ---------------------------------------------------------------------------
+
+MEANS_COLUMNS = "time_s,vout_v"
+
+
+def write_means(path, t, y, source):
+    """Cycle means after a load step as CSV, under a line naming the run that made them."""
+    with open(path, "w") as handle:
+        handle.write(f"# cycle means after the load step, {source}, written by measure/post.py --step-means\n")
+        handle.write(MEANS_COLUMNS + "\n")
+        for time, mean in zip(t, y):
+            handle.write(f"{time:.9e},{mean:.12e}\n")
+
+
+def read_means(path):
+    """Mid times and cycle means from a file of write_means."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0] != MEANS_COLUMNS:
+        raise FitError(f"{path}: the columns must be {MEANS_COLUMNS}")
+    try:
+        table = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise FitError(f"{path}: every line must hold a time and a mean")
+    return table[:, 0], table[:, 1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the margin estimate of cycle means after a load step.")
+    parser.add_argument("means", nargs="+", help="CSV files of measure/post.py --step-means")
+    arguments = parser.parse_args(argv)
+    status = 0
+    for path in arguments.means:
+        try:
+            print(f"{path}: {phase_margin(*read_means(path)):.2f} deg")
+        except FitError as error:
+            print(f"{path}: no figure, because {error}")
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -184,10 +184,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of a closed-loop bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--record", help="the wrdata file (default: BENCH.data in $SIGNOFF_DIR)")
+    parser.add_argument("--step-means", metavar="CSV", help="also write the cycle means after the load step")
+    parser.add_argument("--source", default="", help="the run named in the first line of that file")
     arguments = parser.parse_args(argv)
     path = arguments.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{arguments.bench}.data"
     try:
-        figures = BENCHES[arguments.bench](Run(path))
+        run = Run(path)
+        figures = BENCHES[arguments.bench](run)
+        if arguments.step_means:
+            margin.write_means(arguments.step_means, *run.step_response(run.step_time()),
+                               f"{arguments.bench} bench, {arguments.source or path}")
     except (records.RecordError, cycles.WindowError, margin.FitError) as error:
         print(f"error: {arguments.bench}: {error}", file=sys.stderr)
         return 1

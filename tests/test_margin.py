@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,12 +15,14 @@ from closed_loop import CYCLE, POLE, ZERO
 HIGH = 3.0
 LOW = 5.0
 
+CASES = Path(__file__).resolve().parent / "cases" / "margin"
 
-def loop_of(crossover, wanted, delay=CYCLE):
+
+def loop_of(crossover, wanted, delay=CYCLE, rhp=math.inf):
     """Design zero and converter pole, with the C2 pole moved to give the wanted margin."""
-    pole = closed_loop.pole_for(crossover, wanted, delay=delay)
+    pole = closed_loop.pole_for(crossover, wanted, delay=delay, rhp=rhp)
     assert pole is not None, "the design zero cannot give this margin at this crossover"
-    return {"pole": pole, "delay": delay}
+    return {"pole": pole, "delay": delay, "rhp": rhp}
 
 
 # ---------------------------------------------------------------------------
@@ -50,6 +53,22 @@ def test_model_answer_matches_a_loop_with_a_true_delay():
     model *= np.max(np.abs(response)) / np.max(np.abs(model))
     assert np.max(np.abs(model - response)) < 1e-3
     assert np.argmin(model) == np.argmin(response)
+
+
+@pytest.mark.parametrize("rhp", [50e3, 200e3])
+def test_model_answer_matches_a_loop_with_a_right_half_plane_zero(rhp):
+    shape = loop_of(25e3, 40, rhp=rhp)
+    time, response = closed_loop.load_step(25e3, droop=1.0, level=0.0, **shape)
+    loop = margin.Loop(25e3, ZERO, shape["pole"], closed_loop.PLANT, CYCLE, rhp)
+    assert loop.margin == pytest.approx(closed_loop.true_margin(25e3, **shape), abs=0.05)
+    model = margin.step_means(loop, CYCLE, time[0] / CYCLE - 0.5, len(time))
+    model *= np.max(np.abs(response)) / np.max(np.abs(model))
+    assert np.max(np.abs(model - response)) < 1e-3
+    # without the zero the answer differs by far more
+    plain = margin.step_means(margin.Loop(25e3, ZERO, shape["pole"], closed_loop.PLANT, CYCLE), CYCLE,
+                              time[0] / CYCLE - 0.5, len(time))
+    plain *= np.max(np.abs(response)) / np.max(np.abs(plain))
+    assert np.max(np.abs(plain - response)) > 1e-2
 
 
 # ---------------------------------------------------------------------------
@@ -105,6 +124,15 @@ def test_settling_before_the_step_is_taken_apart():
     assert true - LOW <= margin.phase_margin(time, response + tail) <= true + HIGH
 
 
+def test_the_amplifier_gain_reads_low():
+    # the integrator's pole from R_out (C1 + C2): 200 Hz at typical, 500 Hz at the least 46 dB gain
+    for leak in (200.0, 500.0):
+        shape = loop_of(25e3, 45)
+        true = closed_loop.true_margin(25e3, leak=leak, **shape)
+        estimate = margin.phase_margin(*closed_loop.load_step(25e3, leak=leak, **shape))
+        assert true - LOW <= estimate <= true
+
+
 @pytest.mark.parametrize("noise, lowest", [(2e-6, 45 - LOW), (10e-6, 30)])
 def test_noise_reads_low_rather_than_high(noise, lowest):
     # 2 and 10 uV against a 1 mV droop; the transistor records leave about 0.3 uV unexplained
@@ -112,6 +140,91 @@ def test_noise_reads_low_rather_than_high(noise, lowest):
     time, response = closed_loop.load_step(25e3, **shape)
     noisy = response + np.random.default_rng(7).normal(0, noise, len(time))
     assert lowest <= margin.phase_margin(time, noisy) <= 45 + HIGH
+
+
+# ---------------------------------------------------------------------------
+# Departures from the structure
+# ---------------------------------------------------------------------------
+
+def reads_low_or_refuses(crossover, wanted, rhp=math.inf, **departure):
+    """The estimate of the loop with the departure, or None where it is refused; never above the truth."""
+    shape = loop_of(crossover, wanted, rhp=rhp)
+    true = closed_loop.true_margin(crossover, **shape)
+    assert true == pytest.approx(wanted, abs=0.05)
+    try:
+        estimate = margin.phase_margin(*closed_loop.load_step(crossover, **shape, **departure))
+    except margin.FitError:
+        return None
+    assert estimate <= true
+    return estimate
+
+
+# 16 uV/us is the slope at slow_cold when the load steps
+@pytest.mark.parametrize("crossover, wanted, drift_time", [
+    (25e3, 44, math.inf),
+    (25e3, 44, 1e-3),
+    (10e3, 40, 1e-3),
+])
+def test_a_drift_before_the_step_does_not_read_high(crossover, wanted, drift_time):
+    estimate = reads_low_or_refuses(crossover, wanted, drift=16.0, drift_time=drift_time)
+    assert estimate is None or estimate < 45
+
+
+def test_a_falling_drift_does_not_read_high():
+    reads_low_or_refuses(25e3, 44, drift=-16.0)
+
+
+def test_a_drift_is_taken_apart_rather_than_refused():
+    estimate = reads_low_or_refuses(25e3, 44, drift=16.0, drift_time=1e-3)
+    assert estimate == pytest.approx(44, abs=LOW)
+
+
+@pytest.mark.parametrize("crossover, rhp", [(25e3, 50e3), (25e3, 200e3), (10e3, 80e3)])
+def test_a_right_half_plane_zero_near_the_crossover_is_refused(crossover, rhp):
+    shape = loop_of(crossover, 40, rhp=rhp)
+    with pytest.raises(margin.FitError, match="right-half-plane"):
+        margin.phase_margin(*closed_loop.load_step(crossover, **shape))
+
+
+def test_a_zero_below_the_corners_is_refused():
+    # R1 C1 twice the design's, far outside the corners' spread
+    shape = {"zero": ZERO / 2, "pole": 60e3}
+    with pytest.raises(margin.FitError, match="floor"):
+        margin.phase_margin(*closed_loop.load_step(25e3, **shape))
+
+
+# ---------------------------------------------------------------------------
+# Transistor records
+# ---------------------------------------------------------------------------
+
+def test_the_typical_loop_gives_a_figure():
+    # tones at typical read 65.8 deg at 25.2 kHz
+    estimate = margin.phase_margin(*margin.read_means(CASES / "loop_tt_0.5.csv"))
+    assert 45 <= estimate <= 66
+
+
+def test_means_round_trip(tmp_path):
+    time, response = design_step()
+    path = tmp_path / "means.csv"
+    margin.write_means(path, time, response, "synthetic")
+    back_time, back_response = margin.read_means(path)
+    assert np.allclose(back_time, time, rtol=1e-8) and np.allclose(back_response, response, rtol=1e-11)
+    assert path.read_text().startswith("# cycle means after the load step, synthetic")
+
+
+@pytest.mark.parametrize("text", ["", "time,vout\n1e-6,1.8\n", "time_s,vout_v\n1e-6,1.8\n2e-6\n",
+                                  "time_s,vout_v\n1e-6,1.8x\n"])
+def test_garbled_means_fail(tmp_path, text):
+    path = tmp_path / "means.csv"
+    path.write_text(text)
+    with pytest.raises(margin.FitError):
+        margin.read_means(path)
+
+
+def test_missing_means_fail(tmp_path):
+    with pytest.raises(margin.FitError):
+        margin.read_means(tmp_path / "none.csv")
+    assert margin.main([str(tmp_path / "none.csv")]) == 1
 
 
 # ---------------------------------------------------------------------------
