@@ -13,7 +13,7 @@ from scipy.optimize import least_squares
 from scipy.signal import tf2ss
 
 # modulator delays tried, in cycles
-DELAYS         = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
+DELAYS         = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
 PADE_ORDER     = 3
 REFINED_STARTS = 3
 
@@ -28,9 +28,9 @@ NEAR_RATIO        = 1.5
 WIDEST_SPREAD_DEG = 5.0
 SPREADS           = 2.0
 
-# The model's own error (the delay's Pade approximant against the cycle means of a true delay)
-# joins every fit's standard error, so that a fit without noise still reads below the truth.
-MODEL_SPREAD_DEG  = 0.3
+# On noiseless loops of the known structure the fitted margin reads up to 0.56 degrees high where
+# the true delay lies between the tried ones, so no fit's standard error counts for less than this.
+MODEL_SPREAD_DEG  = 0.35
 
 # Bounds of the fitted loop, in Hz. The converter pole stays below 1 kHz, above the 0.4 to 0.8 kHz of
 # the stage at 180 to 360 uA. Left free, it trades against the zero and the crossover along fits of

@@ -179,11 +179,23 @@ def test_a_drift_is_taken_apart_rather_than_refused():
     assert estimate == pytest.approx(44, abs=LOW)
 
 
-@pytest.mark.parametrize("crossover, rhp", [(25e3, 50e3), (25e3, 200e3), (10e3, 80e3)])
-def test_a_right_half_plane_zero_near_the_crossover_is_refused(crossover, rhp):
-    shape = loop_of(crossover, 40, rhp=rhp)
+def test_a_right_half_plane_zero_at_twice_the_crossover_is_refused():
+    shape = loop_of(25e3, 40, rhp=50e3)
     with pytest.raises(margin.FitError, match="right-half-plane"):
-        margin.phase_margin(*closed_loop.load_step(crossover, **shape))
+        margin.phase_margin(*closed_loop.load_step(25e3, **shape))
+
+
+@pytest.mark.parametrize("crossover, rhp", [(25e3, 100e3), (25e3, 200e3), (10e3, 80e3), (25e3, 500e3)])
+def test_a_right_half_plane_zero_further_out_does_not_read_high(crossover, rhp):
+    reads_low_or_refuses(crossover, 40, rhp=rhp)
+
+
+@pytest.mark.parametrize("crossover, wanted, cycles", [(25e3, 45, 3.0), (50e3, 45, 2.0)])
+def test_a_delay_of_two_or_three_cycles_gives_a_figure(crossover, wanted, cycles):
+    shape = loop_of(crossover, wanted, delay=cycles * CYCLE)
+    true = closed_loop.true_margin(crossover, **shape)
+    estimate = margin.phase_margin(*closed_loop.load_step(crossover, **shape))
+    assert true - LOW <= estimate <= true
 
 
 def test_a_zero_below_the_corners_is_refused():
@@ -201,6 +213,12 @@ def test_the_typical_loop_gives_a_figure():
     # tones at typical read 65.8 deg at 25.2 kHz
     estimate = margin.phase_margin(*margin.read_means(CASES / "loop_tt_0.5.csv"))
     assert 45 <= estimate <= 66
+
+
+@pytest.mark.parametrize("name", ["loop_slow_cold_0.35", "loop_slow_cold_0.65", "loadstep_tt_0.5",
+                                  "loadstep_slow_cold_0.5"])
+def test_the_judged_records_give_a_figure(name):
+    assert 45 <= margin.phase_margin(*margin.read_means(CASES / f"{name}.csv")) <= 75
 
 
 def test_means_round_trip(tmp_path):
