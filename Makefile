@@ -48,7 +48,7 @@ crossings: setup layout
 # The load-step bench writes the block parameters of each corner into its
 # run folder. `make test` leaves them under build/signoff/lubro, `make
 # agreement` under build/signoff/agreement, where model/compare.py tabulates
-# the model against the transistors (about 45 CPU-minutes).
+# the model against the transistors (about 95 CPU-minutes).
 MODEL_RUNS       ?= build/signoff/lubro
 MODEL_PARAMETERS ?= $(MODEL_RUNS)/spec/loadstep/{corner}_vin_0.5/parameters.json
 
