@@ -1154,6 +1154,188 @@ still ends at 12 us. Side by side on the same decks, one run took 41.0 s of CPU 
 tt, 36.4 s against 40.1 s at slow_cold and 37.2 s against 53.4 s at fast_hot, and the frequency
 moved by less than 1e-6 of itself.
 
+9.3 Margin estimate against a drift and a right-half-plane zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimate of section 8.2 read high in two cases outside its structure. A slow drift before the
+step, which is not the loop's own slowest mode, was absorbed by moving the R1 C1 zero from
+5.85 kHz to about 2.7 kHz, and a right-half-plane zero within about eight times the crossover was
+taken as a shorter delay. The fit now keeps the same loop structure with these changes:
+
+- The R1 C1 zero is bounded below at 4.5 kHz, and a closest fit that ends on that bound is refused.
+- A drift with its own time constant (0.25 ms to 1 s) and a right-half-plane zero (2 kHz to 20 MHz)
+  are fitted as two further families. Each takes over from the plain fits only where it halves
+  the residual. With a drift the loop is read through the drift. A right-half-plane zero below
+  ten times the fitted crossover is refused, and one further out is read with its lag counted.
+- Delays of 2, 2.5 and 3 cycles are tried besides 0 to 1.5 cycles, because without them a loop with
+  a 3-cycle delay was taken for a right-half-plane zero and refused.
+- The standard error of each parameter is capped at that of an even spread over its bounds, and
+  every fit's standard error counts for at least 0.35 degrees.
+
+The floor of the zero follows from the corners. R1 is rppd and C1 cmim, so R1 C1 spreads from
+0.801 to 1.226 times its design value over the resistor and capacitor corners and -40 to 105 C,
+which puts the zero between 4.77 and 7.31 kHz. A fit with an ideal integrator reads the zero 1 to
+3% low where the amplifier's output resistance makes the integrator a pole at 150 to 500 Hz (54 dB
+down to the specification's least 46 dB of gain), and the fit scatters by about 3%, so the floor is
+4.5 kHz. The model bench's parameters give 6.04, 5.08 and 7.32 kHz at tt, slow_cold and fast_hot.
+The C2 pole is not range-checked, because the fitted pole lumps every lag above crossover and no
+case met moves it up, and the converter pole keeps its upper bound of 1 kHz.
+
+The cases below are synthetic loops of tests/closed_loop.py with the design zero and converter
+pole, a 0.52 us cycle and a 1 mV droop. Each is a test in tests/test_margin.py, where the drift and
+right-half-plane cases must read at most the true margin or be refused. The drift of 16 uV/us is
+the slope at slow_cold when the load steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 20 20
+
+   * - Case
+     - True
+     - Before
+     - Now
+   * - 44 deg at 25 kHz, straight drift of 16 uV/us
+     - 44.00
+     - 48.11
+     - 43.30
+   * - 44 deg at 25 kHz, drift of 1 ms and 16 uV/us
+     - 44.00
+     - 47.51
+     - 43.30
+   * - 40 deg at 10 kHz, drift of 1 ms and 16 uV/us
+     - 40.00
+     - 45.28
+     - 39.32
+   * - 40 deg at 25 kHz, right-half-plane zero at 50 kHz
+     - 40.00
+     - 50.33
+     - refused
+   * - 40 deg at 10 kHz, right-half-plane zero at 80 kHz
+     - 40.00
+     - 42.24
+     - refused
+   * - 40 deg at 25 kHz, right-half-plane zero at 200 kHz
+     - 40.00
+     - 40.12
+     - 39.97
+   * - 45 deg at 25 kHz, delay of 3 cycles
+     - 45.00
+     - not run
+     - 44.30
+   * - 45 deg at 10 kHz, integrator pole at 260 Hz
+     - 46.49
+     - 46.09
+     - 45.39
+   * - design loop at 25.2 kHz
+     - 66.47
+     - not run
+     - 65.77
+   * - grid of 10 to 50 kHz and 35 to 70 deg
+     -
+     - 0 to +0.05
+     - -0.54 to -0.94
+
+At tt, 0.5 V the loop record of `signoff sim signoff/lubro.toml loop --corner tt --at vin=0.5` was
+refused before (65.5 degrees, standard error 5.1), because the converter pole's free covariance
+swung the standard error between 0.08 and 5.4 degrees from one delay to the next, and `make` then
+failed. The estimate now reads 62.49 degrees on that record, against 65.61 degrees at 27.08 kHz
+from tones at typical (doc/records/loop_gain_transistors.csv). Its cycle means after the step are
+the test case tests/cases/margin/loop_tt_0.5.csv, and the records of the loop at slow_cold and of
+the load step at tt and slow_cold are kept beside it. The estimate takes 5 to 20 CPU-seconds a
+record, against 2 to 6 before.
+
+The boost's right-half-plane zero exists only in continuous conduction, where it lies at
+(1 - D)^2 R / (2 pi L). The loop at fast_hot, 0.35 V runs continuous for about six cycles after the
+release with the duty at 0.6 to 0.85. With L = 22 uH and R the 10 kohm load in parallel with the
+controller's 17 uA (9.14 kohm), the zero lies at 10.6 MHz for D = 0.6, 2.6 MHz for D = 0.8 and
+1.5 MHz at the blanking limit of 0.85, more than 100 times above the 10 to 14 kHz crossover there,
+and costs at most 0.5 degrees at crossover. In discontinuous conduction the coil returns to zero
+current every cycle and carries no state, so the zero lies far above the switching frequency. The
+refusal of a right-half-plane zero within ten crossovers therefore never meets a specified case.
+
+The failures met while the estimate was changed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Cause
+     - Fix
+   * - zero bound
+     - Bounding the zero at 4.5 kHz without a drift term made the drift cases read higher (51.0
+       and 50.6 degrees), with the zero held at the bound.
+     - A drift family, and a refusal when the closest fit's zero ends on the floor.
+   * - drift family
+     - With a drift in every fit, 10 uV of noise on a 1 mV droop was refused (standard error
+       8.1 degrees).
+     - The drift family stands in only where it halves the residual.
+   * - start grid
+     - A falling drift left the six-crossover grid on a zero of 10 kHz, 5.2 degrees low.
+     - Twelve crossovers and three refined starts.
+   * - right-half-plane zero
+     - A plain fit could not take the zero's lag beyond the 1.5-cycle delays and read 10 degrees
+       high with the converter pole at its floor.
+     - A right-half-plane family, refused within ten crossovers.
+   * - long delays
+     - A true 3-cycle delay was refused as a right-half-plane zero at 4 to 6 crossovers.
+     - Delays of 2, 2.5 and 3 cycles.
+   * - standard error
+     - The converter pole's free covariance refused the typical loop.
+     - Standard errors capped at an even spread over the bounds.
+   * - noiseless loops
+     - The fitted margin read up to 0.56 degrees high with a delay between the tried ones.
+     - A floor of 0.35 degrees on every standard error.
+
+9.4 Load-step bench with the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench ran its own transistor loop at 0.5 V at each corner, which repeated the first 75 us
+of the load-step run at the same input and corner. The load-step bench is now one command bench,
+measure/loadstep_bench.py. At each corner it runs the oscillator parameter deck alone and prints
+model_frequency_mhz. A clock outside 1.5 to 2.5 MHz ends the bench there with a note and exit 0,
+so the planted fault threshold_resistor_halved fails model_frequency on its value after one
+parameter deck (3.66 MHz at tt, 84 CPU-seconds). Otherwise the transistor load step runs from the
+deck template benches/loadstep.sp beside the other five parameter decks, two ngspice processes at a
+time. Every log is scanned for the fault lines of ngspice ('timestep too small' among them) and
+any hit ends the bench with exit 1, because a stopped run still writes a partial record. The
+transistor figures are those of the former deck bench, by the same code. The model then runs
+through the same release and step with the parameters just measured. A parameter outside the
+model's checked range leaves out only the model's figures. The release, step and stop times are
+held once, in the bench, and passed to the deck and to the model.
+
+The figures of the bench are given in the next table. Every model figure carries a model_ name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - model_frequency_mhz
+     - clock the model takes, from the oscillator deck (row model_frequency)
+   * - droop_pct, recovery_us, ripple_pct, phase_margin_deg
+     - transistor figures of rows 6 and the load-step margin, as before
+   * - window_v, model_window_v
+     - mean output of the transistors and of the model over their own 40 whole cycles before the
+       step
+   * - model_error_pct
+     - 100 (model_window_v / window_v - 1), row model_agreement
+   * - model_droop_pct, model_droop_error_pct
+     - the model's droop, and its departure from the transistors' droop in % (row model_droop,
+       within 20%)
+   * - model_step_error_pct
+     - largest difference of the model's cycle means from the transistors' over the 60 us after the
+       step, in % of 1.8 V (row model_step, at most 0.2%)
+
+The window before the step lies on the release's R1 C1 tail (the cycle mean still rises 170 uV/us
+at tt), so model_agreement compares the model on that tail. The efficiency row stays on the loop
+bench's cycles 150 to 200, because the store still takes about 30 uW before the step. The
+transistor figures of the new bench at tt equal those of the former deck bench on the same
+netlists to the last printed digit (droop 0.432389%, ripple 0.445405%, margin 60.7657 degrees).
+`make agreement` runs the bench at the three corners and tabulates them with model/compare.py.
+
+
 9.5 Run time
 ~~~~~~~~~~~~
 
