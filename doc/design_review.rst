@@ -341,3 +341,68 @@ planned part stands on the pending list.
        refuses out-of-range parameters before its long loop.
      - The refusal is built (model bench and model/run.py, tests in tests/test_model_bench.py).
        The rows are not built yet.
+
+6 Review of the repaired revision
+---------------------------------
+
+The revision that landed the repairs of section 4 was run again from a clean clone, and its
+repaired cells, layout script and benches were read. The margin estimate was tried on loops that
+its tests did not use, and the oscillator was extracted again with all its wiring. Four cases would
+still have stopped a tape-out review. Each is repaired in the revision that follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The oscillator and the PWM comparator drew the kit's metal nofill datatypes, which Magic
+       reads as obstructions, so wiring under them was not extracted (stage 0.26 fF instead of
+       2.29 fF). With the wiring extracted the comparator delay rose from 17.3 to 21.8 ns at tt,
+       the band fell to 1.603 to 2.273 MHz, and the mismatch row's low end to 1.529 MHz at
+       3 sigma. DRC and LVS still passed.
+     - high
+     - One fill-exclusion helper for every block: NoMetFiller on the metals, Activ and GatPoly
+       nofill only 1 um or more from devices and resistor bodies. R_th re-centred at 257 um
+       segments on the corrected extraction.
+     - tests/test_layout.py, which fails on any metal nofill and on Activ or GatPoly nofill near a
+       device. A table of extracted net capacitance against the drawn wire for each block (design
+       notes, section 9.1). Rows frequency and frequency_mismatch on the corrected extraction.
+   * - E2
+     - The comparator delay spread with mismatch from 12 to 55 ns at slow_cold and set most of the
+       frequency's sigma, so a second draw of 30 samples left 0.5% of room at 3 sigma.
+     - medium
+     - R_th re-centred so that both ends of the row have the same room (4.3% and 4.5%). The
+       delay spread itself was not reduced, and a second draw still leaves 1.4% at slow_cold
+       (design notes, section 9.2).
+     - Row frequency_mismatch, and the second draw outside CI. Open: a comparator whose offset
+       does not enter the period.
+   * - E3
+     - The margin estimate read high under a slow drift before the step (44 degrees read 48.1 and
+       49.1, and 40 degrees at 10 kHz read 45.3, passing the 45 degree rows) and with a
+       right-half-plane zero at twice the crossover (40 degrees read 50.3). The typical loop at
+       0.5 V was refused, so `make` failed on a fresh clone.
+     - high
+     - The R1 C1 zero is held to its corner range, and a drift and a right-half-plane zero are
+       fitted as separate families. The fit reads through a drift and refuses a right-half-plane
+       zero within ten crossovers. Standard errors are capped at the spread of their bounds.
+     - Unit tests in tests/test_margin.py for the four cases (each reads low or is refused) and the
+       typical loop record, and the project's rows main_output, main_phase_margin and
+       main_release_overshoot, which judge in CI the run of the main job.
+   * - E4
+     - The model bench ran its own transistor loop at 0.5 V at each corner, repeating the first
+       75 us of the load-step run, and CI took 231.7 CPU-minutes, more than a 2-core machine can
+       finish in 120 minutes. Its agreement row compared settled levels only, which the reference,
+       the divider and the offset set, so it tested no dynamics.
+     - high
+     - One load-step command bench runs the parameter decks, the transistor load step and the
+       model through the same release and step. It stops before the transistors only for a clock
+       outside 1.5 to 2.5 MHz and exits non-zero on a stopped run. Looser tolerances were tried on
+       the long runs and stopped with 'timestep too small', so they were not kept.
+     - Rows model_agreement (locked, now read from the load-step bench), model_droop and
+       model_step at every corner. The CPU time of the whole CI run is printed at its end and
+       recorded with each long run's in the design notes, section 9.5.
