@@ -1240,8 +1240,8 @@ refused before (65.5 degrees, standard error 5.1), because the converter pole's 
 swung the standard error between 0.08 and 5.4 degrees from one delay to the next, and `make` then
 failed. The estimate now reads 62.49 degrees on that record, against 65.61 degrees at 27.08 kHz
 from tones at typical (doc/records/loop_gain_transistors.csv). Its cycle means after the step are
-the test case tests/cases/margin/loop_tt_0.5.csv, and the records of the loop at slow_cold and of
-the load step at tt and slow_cold are kept beside it. The estimate takes 5 to 20 CPU-seconds a
+the test case tests/cases/margin/loop_tt_0.5.csv, and the records of the loop at slow_cold and
+fast_hot and of the load step at tt and slow_cold are kept beside it. The estimate takes 5 to 20 CPU-seconds a
 record, against 2 to 6 before.
 
 The boost's right-half-plane zero exists only in continuous conduction, where it lies at
@@ -1286,6 +1286,13 @@ The failures met while the estimate was changed are listed below.
    * - noiseless loops
      - The fitted margin read up to 0.56 degrees high with a delay between the tried ones.
      - A floor of 0.35 degrees on every standard error.
+   * - held parameters
+     - On the loop record at fast_hot, 0.35 V the converter pole stopped within 0.01% of its
+       1 kHz bound without being marked as held, so its free covariance counted and the estimate
+       read 49.48 degrees, although every fit from 0 to 3 cycles of delay gave 57.1 to 59.4 degrees
+       with a standard error of 0.11 degrees once the pole was taken as held.
+     - A parameter within 1e-4 (in the log of its frequency) of a bound counts as held. The record
+       now reads 56.35 degrees and is a test case beside the others.
 
 9.4 Load-step bench with the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

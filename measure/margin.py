@@ -16,6 +16,7 @@ from scipy.signal import tf2ss
 DELAYS         = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0)
 PADE_ORDER     = 3
 REFINED_STARTS = 3
+BOUND_MARGIN   = 1e-4
 
 # responses refused
 LEAST_CYCLES   = 40
@@ -276,18 +277,20 @@ def fit(t, y, delay=1.0, starts=(), extras=()):
 
     loop, drift_time = _loop(best.x, extras, delay * width)
     left = residual(best.x)
-    spread = _margin_spread(best, left, extras, delay * width, upper - lower)
+    spread = _margin_spread(best, left, extras, delay * width, lower, upper)
     return Fit(loop, spread, float(np.sqrt(np.mean(left**2))), drift_time)
 
 
-def _margin_spread(solution, residual, extras, delay, ranges):
+def _margin_spread(solution, residual, extras, delay, lower, upper):
     """Standard error of the fitted loop's margin, from the fit's covariance.
 
-    Parameters held at a bound are left out, because the fit could not move them. The bounds also
-    cap each parameter's standard error at that of an even spread over its range, so that a poorly
-    determined converter pole cannot swamp the rest.
+    Parameters held at a bound are left out, because the fit could not move them. The solver does not
+    always mark a parameter that stopped a hair inside its bound, so those count as held too. The
+    bounds also cap each parameter's standard error at that of an even spread over its range, so
+    that a poorly determined converter pole cannot swamp the rest.
     """
-    free = solution.active_mask == 0
+    held = (solution.x - lower < BOUND_MARGIN) | (upper - solution.x < BOUND_MARGIN)
+    free = (solution.active_mask == 0) & ~held
     if not free.any():
         return 0.0
     jacobian = solution.jac[:, free]
@@ -295,7 +298,7 @@ def _margin_spread(solution, residual, extras, delay, ranges):
     degrees = len(residual) - np.count_nonzero(free) - linear
     variance = float(np.sum(residual**2)) / max(degrees, 1)
     covariance = variance * np.linalg.pinv(jacobian.T @ jacobian)
-    widest = ranges[free] / math.sqrt(12)
+    widest = (upper - lower)[free] / math.sqrt(12)
     shrink = np.minimum(1.0, widest / np.sqrt(np.maximum(np.diag(covariance), 1e-300)))
     covariance *= np.outer(shrink, shrink)
 

@@ -215,8 +215,8 @@ def test_the_typical_loop_gives_a_figure():
     assert 45 <= estimate <= 66
 
 
-@pytest.mark.parametrize("name", ["loop_slow_cold_0.35", "loop_slow_cold_0.65", "loadstep_tt_0.5",
-                                  "loadstep_slow_cold_0.5"])
+@pytest.mark.parametrize("name", ["loop_slow_cold_0.35", "loop_slow_cold_0.65", "loop_fast_hot_0.35",
+                                  "loadstep_tt_0.5", "loadstep_slow_cold_0.5"])
 def test_the_judged_records_give_a_figure(name):
     assert 45 <= margin.phase_margin(*margin.read_means(CASES / f"{name}.csv")) <= 75
 
