@@ -15,11 +15,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop test unit signoff layout pictures crossings bench agreement sweep stability records plots setup clean
 
-# closed loop at typical, 0.5 V input (about 14 minutes)
+# closed loop at typical, 0.5 V input (about 14 minutes). The run folder is
+# named here, because signoff sim writes elsewhere without --out.
+MAIN_RUN := build/signoff/main
 loop: setup layout
-	@$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vin=0.5 -j $(JOBS) > build/loop.log 2>&1 \
+	@$(SIGNOFF) sim $(CONFIG) loop --corner tt --at vin=0.5 -j $(JOBS) --out $(MAIN_RUN) > build/loop.log 2>&1 \
 		|| { tail -n 20 build/loop.log; echo "error: the loop run failed, see build/loop.log"; exit 1; }
-	@$(PYTHON) measure/summary.py build/signoff/lubro --corner tt --vin 0.5
+	@$(PYTHON) measure/summary.py $(MAIN_RUN) --corner tt --vin 0.5
 
 test: unit layout signoff
 

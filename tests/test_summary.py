@@ -75,3 +75,17 @@ def test_a_declined_figure_line_is_passed_over_and_others_still_parse(tmp_path):
     log.write_text("phase_margin_deg: the fit failed\n" + "\n".join(kept))
     with pytest.raises(summary.SummaryError, match="not a figure"):
         summary.summary(folder, "tt", 0.5)
+
+
+def test_the_main_job_reads_the_folder_that_its_run_writes():
+    """`make` once read a folder that `signoff sim` did not write, because
+    signoff sim writes elsewhere without --out; the dry run shows both."""
+    import re
+    import subprocess
+    root = Path(__file__).resolve().parent.parent
+    text = subprocess.run(["make", "-n", "-C", str(root), "--no-print-directory", "loop"],
+                          capture_output=True, text=True, check=True).stdout
+    runs = re.findall(r"\bsim \S+ loop .*--out (\S+)", text)
+    reads = re.findall(r"summary\.py (\S+)", text)
+    assert len(runs) == 1 and len(reads) == 1, text
+    assert runs[0] == reads[0]
