@@ -93,6 +93,16 @@ kept. Figures are from the schematic at the corner named.
        1e10 ohm shunt failed at the rectifier at 100 us).
      - The configuration adds rshunt=1e12, a 1e12 ohm shunt from every node to ground (1 pA per
        volt), with which that run passed. The whole configuration was then run again with it.
+   * - loop and loadstep benches, corrected extraction
+     - In CI on the extracted core with the wiring restored (section 9.6), ngspice stopped with
+       'timestep too small' at slow_cold twice: the loop at 0.35 V at 197.7 us in the start-up
+       kick node, and the load step at 0.5 V at 131.3 us in the rectifier. The planted
+       threshold_resistor_halved then read as failing without the fault too. Both decks, rerun
+       alone with itl4=100, stopped at the same instants.
+     - The configuration sets itl4=300, the Newton iterations a time point may take before
+       ngspice cuts its step (default 10). Both runs then ran through. The loop at tt, 0.5 V run
+       with itl4=100 gave every figure of the CI run to the last digit. The whole configuration
+       was then run again with itl4=300.
    * - main job (`make`)
      - On a fresh clone with an empty HOME, `make` ran the loop at tt, 0.5 V and then stopped with
        'no such figure list': without --out, signoff sim writes its runs to
@@ -1381,6 +1391,17 @@ the pre-charged output sits at 1.7498 V from 5.4 us. The 25 us before the releas
 of the time points of the load-step run, because neither the switch nor the rectifier moves, so a
 release at 15 us would save about 2.5% of each long run. It was not made, because it would change
 the sequence of every closed-loop bench, the model and the documents for less than 4 CPU-minutes.
+
+Where a long run spends its time was read from the loop record at ss_hot, 0.35 V of section 9.6.
+The loop deck runs `tran 5n 280u uic`, so ngspice's largest step is 5 ns. The record holds 210,396
+accepted time points over 212 us, about 516 a clock cycle. 14.3% of them are at the 5 ns cap and
+span 71% of the time, and 47.5% are shorter than 100 ps. The short steps crowd at the clock edge,
+where the gate turns off and the switch node rises (0 to 20 ns after the clock, about 170 points
+a cycle), at the gate-on edge (about 105 a cycle) and at the rectifier's turn-off about 70 ns
+later. A larger cap could save at most about 10% of the points. The extracted reference and
+amplifier carry 33 and 36 devices against 27 and 28 in their schematics (the end dummies), and
+the extracted oscillator (29) and PWM comparator (21) as many as their schematics, so the
+extraction adds little to each time point.
 
 9.6 Crossing runs on the corrected extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

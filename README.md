@@ -131,7 +131,7 @@ Two commands do everything on a fresh machine with the PDK and the tools below.
 
 | command | what it does |
 |---|---|
-| `make` | builds its own Python environment in `build/venv`, draws the core, then runs the main job: the closed loop at typical with 0.5 V input, and prints each figure with its unit and the netlist of each block (about 15 minutes, one core) |
+| `make` | builds its own Python environment in `build/venv`, draws the core, then runs the main job: the closed loop at typical with 0.5 V input (runs in `build/signoff/main`). It judges the rows that CI judges from that run, and prints each figure with its unit and the netlist of each block (about 15 minutes, one core) |
 | `make test` | runs the unit tests of the measurement code, draws the core (`make layout`), then `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=oscillator CORNER=slow_cold` runs one bench at one corner while designing.
@@ -144,13 +144,14 @@ names the command, corner and revision that made it.
 
 | command | what it does |
 |---|---|
-| `make model` | the model bench at every corner, which leaves the model's parameters in `build/signoff/model` (about 10 minutes) |
-| `make sweep MODEL_RUNS=build/signoff/model` | the model over the input from 0.30 to 0.70 V and the load from 10 kohm down to the highest that holds 4%, at every corner (about 10 minutes) |
-| `make stability MODEL_RUNS=build/signoff/model` | the model's loop gain at typical from tones on the reference |
+| `make agreement` | the load-step bench at tt, slow_cold and fast_hot, which measures the model's parameters on the blocks of each corner, runs the transistor load step and the model through the same release and step, and tabulates them with `model/compare.py` (runs in `build/signoff/agreement`, about 95 CPU-minutes) |
+| `make sweep MODEL_RUNS=build/signoff/agreement` | the model over the input from 0.30 to 0.70 V and the load from 10 kohm down to the highest that holds 4%, at every corner (about 10 minutes) |
+| `make stability MODEL_RUNS=build/signoff/agreement` | the model's loop gain at typical from tones on the reference |
 | `make records` | the transistor loop gain, loss breakdown and 0.45 V loop at typical on the extracted core (about 20 minutes) |
 | `make plots` | the datasheet's curves from the records and the last runs |
 
-Without `MODEL_RUNS` the sweeps take the parameters that the last `make test` measured.
+Without `MODEL_RUNS` the sweeps take the parameters that the last `make test` measured, in
+`build/signoff/lubro/spec/loadstep/CORNER_vin_0.5/parameters.json`.
 `python3 model/run.py --parameters FILE --vin 0.5 --out DIR` runs the model once.
 
 The project needs these tools on the machine:
