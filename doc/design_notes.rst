@@ -1411,7 +1411,8 @@ on the extracted core of this revision, with the fill exclusion on 160/0 only an
 (`make crossings`, which runs `signoff sim corners/crossings.toml loop --corner
 ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65` and the start-up and driver benches at all five
 crossings). The loop records' figures were formed by measure/post.py from the records these runs
-wrote. The least idle time is given twice: from the release to the end of the run, as the loop
+wrote. The runs of this section were made before the configuration set itl4=300 (section 1), and were not
+repeated with it. The least idle time is given twice: from the release to the end of the run, as the loop
 bench prints it, and over the 40 cycles before the step, once the loop has settled.
 
 .. list-table:: Closed loop at the crossings (extracted core)
