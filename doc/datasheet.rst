@@ -247,7 +247,7 @@ Continuous conduction
 The table gives the least, typical (tt) and greatest figure of each row of the specification
 over the corners and inputs of that row. Every figure comes from `signoff run
 signoff/lubro.toml` or, where the block is named, from `signoff run signoff/NAME.toml`, in the
-CI run of revision 659a38a, whose circuits, layout and benches are those of this revision. The five
+CI run of revision 67938b2, whose circuits, layout and benches are those of this revision. The five
 core blocks are simulated from their extracted layouts and the gate driver and power switch from
 their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samples at tt.
 
@@ -262,23 +262,23 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - Limit
      - Run and source
    * - Output error, every corner, 0.35 and 0.65 V (%)
-     - -0.046
-     - +0.002
-     - +0.049
+     - -0.050
+     - -0.006
+     - +0.016
      - within 4
      - loop, extracted core
    * - Output error, typical, 0.35 and 0.65 V (%)
-     - -0.019
+     - -0.025
      -
-     - +0.002
+     - -0.006
      - within 2
      - loop at tt, extracted core
    * - Output error, typical, 0.5 V (%)
      -
-     - -0.025
+     - -0.030
      -
-     -
-     - loop at tt, 0.5 V, extracted core
+     - within 2
+     - loop at tt, 0.5 V, extracted core (main_output)
    * - Amplifier offset and divider mismatch, 3 sigma (mV)
      -
      - 6.30
@@ -300,13 +300,13 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
    * - Oscillator frequency, every rail 1.6 to 2.0 V (MHz)
      - 1.639
      - 1.938
-     - 2.324
+     - 2.326
      - 1.5 to 2.5
      - oscillator, extracted core
    * - Start-up, first full-swing clock after a 5 us ramp (us)
-     - 5.12
-     - 5.35
-     - 5.93
+     - 5.13
+     - 5.36
+     - 5.95
      - at most 20
      - startup, extracted core
    * - Controller current, divider included, gate charge excluded (uA)
@@ -314,12 +314,12 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - 11.33
      - 15.90
      - at most 16 at tt
-     - quiescent at tt; slow_cold and fast_hot from the model bench's quiescent deck on a 1.8 V
-       rail (`make model`), extracted core
+     - quiescent at tt; slow_cold and fast_hot from the load-step bench's quiescent deck on a
+       1.8 V rail, extracted core
    * - Load-step droop, 180 to 360 uA at 0.5 V (%)
      - 0.33
-     -
-     - 0.56
+     - 0.42
+     - 0.55
      - under 3
      - loadstep, extracted core
    * - Load-step recovery into 2% (us)
@@ -329,40 +329,42 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - at most 50
      - loadstep, extracted core
    * - Cycle-mean ripple after the droop's lowest point (%)
-     - 0.45
-     -
-     - 0.48
+     - 0.44
+     - 0.44
+     - 0.47
      - under 1
      - loadstep, extracted core
    * - Phase margin, step estimate, 0.35 and 0.65 V (deg)
-     - 49.0
-     -
-     - 63.4
+     - 56.0
+     - 61.0 to 62.0
+     - 62.0
      - at least 45
      - loop, extracted core
    * - Phase margin, step estimate, 360 uA (deg)
-     - 56.2
-     -
-     - 61.4
+     - 55.3
+     - 60.0
+     - 61.3
      - at least 45
      - loadstep, extracted core
-   * - Model against transistors, settled output at 0.5 V (%)
-     - +0.001
-     - +0.004
-     - +0.006
+   * - Model against transistors, mean output over the 40 cycles before the step at 0.5 V (%)
+     - -0.0002
+     - +0.0006
+     - +0.0041
      - within 1
-     - model, model and extracted core
+     - loadstep, model and extracted core
    * - Efficiency at 0.5 V into 10 kohm (%), stretch row
      -
-     - 61.7
+     - 61.6
      -
      - at least 60
-     - loop at tt, extracted core
+     - loop at tt, extracted core; the store's gain over the window, about 9 uW or 1.6 points, is
+       not counted
 
 The phase margins are estimates. The cycle means after the load step are fitted to the response
-of a loop of the known structure, and the margin of the fitted loop is reported, taken low where
-several fits explain the record. At 0.5 V and 10 kohm the estimate reads 0.8 to 3.4 degrees
-below the loop gain measured by tones on the reference at tt, slow_cold and fast_hot (section 8).
+of a loop of the known structure, with a slow drift and a right-half-plane zero as further
+families, and the margin of the fitted loop is reported, taken low where several fits explain the
+record. At tt, 0.5 V the estimate reads 62.5 degrees against 65.6 degrees from tones on the
+reference, and at 0.35 V 56.5 degrees at fast_hot against 58.5 degrees from tones (section 8).
 
 The project adds the rows below for faults found in the design review.
 
@@ -377,9 +379,9 @@ The project adds the rows below for faults found in the design review.
      - Limit
      - Run and source
    * - Release overshoot above 1.8 V at tt (%)
-     - 0.039
+     - 0.035
      -
-     - 0.041
+     - 0.036
      - at most 2
      - loop at tt, extracted core
    * - Highest duty, VC below the ramp floor
@@ -389,11 +391,29 @@ The project adds the rows below for faults found in the design review.
      - 0.75 to 0.92
      - driver, extracted comparator, schematic driver
    * - Frequency taken by the model, 1.8 V rail (MHz)
-     - 1.640
-     - 1.937
-     - 2.320
+     - 1.639
+     - 1.938
+     - 2.322
      - 1.5 to 2.5
-     - model, extracted core
+     - loadstep, extracted oscillator
+   * - Model droop against the transistors' droop at the 360 uA step (%)
+     - -9.4
+     - -5.8
+     - -4.1
+     - within 20
+     - loadstep, model and extracted core
+   * - Model cycle means over the 60 us after the step, against the transistors' (% of 1.8 V)
+     - 0.023
+     - 0.029
+     - 0.038
+     - at most 0.2
+     - loadstep, model and extracted core
+   * - Phase margin of the main job's run, step estimate at tt, 0.5 V (deg)
+     -
+     - 63.2
+     -
+     - at least 45
+     - loop at tt, 0.5 V, extracted core (main_phase_margin)
 
 Each drawn block has its own configuration with zero DRC errors, an LVS match and one row on the
 extracted netlist, given in the next table.
@@ -415,12 +435,12 @@ extracted netlist, given in the next table.
    * - oscillator
      - frequency (MHz)
      - 1.5 to 2.5
-     - 1.639 to 2.324, and 1.565 to 2.380 at 3 sigma of 30 samples
-     - 28,997
+     - 1.642 to 2.330, and 1.565 to 2.387 at 3 sigma of 30 samples
+     - 28,245
    * - pwm_comparator
      - delay into the gate driver (ns)
      - at most 20
-     - 10.37 to 11.16
+     - 12.96 to 14.72
      - 16,642
    * - error_amplifier
      - input offset, 3 sigma (mV)
@@ -443,13 +463,14 @@ caption says otherwise.
 .. figure:: figures/startup_release.png
 
    Output and VC from the pre-charge through the release at 25 us, 0.5 V input, 10 kohm. Transistors
-   from the loop bench at tt (`make`), model from model/lubro.sv with the tt parameters of the
-   model bench.
+   from the loop bench at tt in the CI run of revision 67938b2, model from model/lubro.sv with the
+   tt parameters of the load-step bench in the same run.
 
 .. figure:: figures/load_step.png
 
    Cycle-mean output at the 180 to 360 uA load step, 0.5 V input. Transistors from the loadstep
-   bench at tt (`signoff run signoff/lubro.toml`), model with the same step.
+   bench at tt in the CI run of revision 67938b2 (`signoff run signoff/lubro.toml`), model with
+   the same step.
 
 .. figure:: figures/output_input.png
 
@@ -487,7 +508,7 @@ are of this revision.
 
 The loss breakdown below is taken from the transistor loop at tt, 0.5 V and 10 kohm over cycles
 150 to 200 after release (benches/losses.sp, `make records`, doc/records/losses_transistors.csv).
-The model's breakdown at the same point is given beside it (model bench at tt).
+The model's breakdown at the same point is given beside it (load-step bench parameters at tt).
 
 .. list-table::
    :header-rows: 1
@@ -722,9 +743,10 @@ Icarus Verilog with its parameters on the command line. Each block is written as
 - The stage integrates the coil current and the switch node by backward Euler with a Newton step
   on the Schottky's junction voltage, at every 1 ns tick and at every switch edge.
 
-The parameters are measured at each corner by the model bench (the decks in benches/model, driven by
-measure/model_bench.py) on the same extracted netlists that the transistor runs use, on a 1.8 V
-rail. The next table gives them, from `make model` on this revision.
+The parameters are measured at each corner by the load-step bench (the decks in benches/model,
+driven by measure/loadstep_bench.py) on the same extracted netlists that the transistor runs use,
+on a 1.8 V rail. The next table gives them, from the CI run of revision 67938b2
+(build/signoff/lubro/spec/loadstep/CORNER_vin_0.5/parameters.json).
 
 .. list-table::
    :header-rows: 1
@@ -735,28 +757,28 @@ rail. The next table gives them, from `make model` on this revision.
      - slow_cold
      - fast_hot
    * - frequency_mhz
-     - 1.937
+     - 1.938
      - 1.639
-     - 2.320
+     - 2.322
    * - ramp_slope_v_per_us
-     - 1.069
-     - 0.720
-     - 1.593
+     - 1.053
+     - 0.710
+     - 1.567
    * - clock_pulse_ns
-     - 9.6
-     - 12.7
-     - 7.5
+     - 10.2
+     - 13.5
+     - 8.0
    * - pwm_delay_ns
-     - 10.7
-     - 11.0
-     - 10.3
+     - 13.8
+     - 14.5
+     - 12.9
    * - level_shift_v (at VC 1.28 V)
      - 0.835
      - 0.884
      - 0.779
    * - level_shift_gain
-     - 0.785
-     - 0.807
+     - 0.784
+     - 0.771
      - 0.785
    * - blanking_ns
      - 63.6
@@ -764,7 +786,7 @@ rail. The next table gives them, from `make model` on this revision.
      - 45.5
    * - gate_on_delay_ns, gate_off_delay_ns
      - 2.1, 3.0
-     - 1.9, 3.1
+     - 2.0, 3.1
      - 2.2, 3.1
    * - gate_charge_pc
      - 2.39
@@ -799,38 +821,39 @@ rail. The next table gives them, from `make model` on this revision.
      - 0.66666
      - 0.66666
    * - supply_current_ua
-     - 11.33
-     - 8.13
-     - 15.90
+     - 11.34
+     - 8.14
+     - 15.92
 
-The model matches the transistors as the next table shows, at 0.5 V and 10 kohm over cycles 150
-to 200 after release (`make model`, then `python3 model/compare.py --runs
-build/signoff/model/spec/model`, doc/records/model_agreement.csv).
+The model runs through the same release and load step as the transistors. The next table compares
+the mean output over the 40 cycles before the step (on the tail of the release), the droop, and
+the cycle means over the 60 us after the step (`python3 model/compare.py` on the CI run's
+load-step folders, doc/records/model_agreement.csv).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 21 21 21 21
 
    * - Corner
-     - Settled output, transistors (V)
-     - Settled output, model (V)
-     - Efficiency, transistors and model (%)
-     - VC, transistors and model (V)
+     - Mean before the step, transistors and model (V)
+     - Droop, transistors and model (%)
+     - Droop error (%)
+     - Cycle means after the step, greatest difference (% of 1.8 V)
    * - tt
-     - 1.79955
-     - 1.79962
-     - 61.7, 60.2
-     - 1.118, 1.120
+     - 1.79684, 1.79685
+     - 0.424, 0.399
+     - -5.8
+     - 0.029
    * - slow_cold
-     - 1.79924
-     - 1.79935
-     - 60.5, 59.1
-     - 1.109, 1.118
+     - 1.79319, 1.79327
+     - 0.329, 0.298
+     - -9.4
+     - 0.038
    * - fast_hot
-     - 1.80017
-     - 1.80018
-     - 62.5, 61.1
-     - 1.127, 1.120
+     - 1.79962, 1.79961
+     - 0.549, 0.527
+     - -4.1
+     - 0.023
 
 At 0.45 V, an input that no CI row uses, the transistor loop settles at 1.79955 V and the model at
 1.79963 V (doc/records/model_045.csv). One model run of 130 us takes about 7 s.
@@ -839,8 +862,8 @@ To run the model, measure the parameters first and then call the runner:
 
 .. code-block:: sh
 
-   make model                                    # parameters at every corner
-   python3 model/run.py --parameters build/signoff/model/spec/model/tt_vin_0.5/parameters.json \
+   make agreement                                # parameters at every corner
+   python3 model/run.py --parameters build/signoff/agreement/spec/loadstep/tt_vin_0.5/parameters.json \
        --vin 0.5 --rload 10e3 --out build/model_run
 
 The runner prints the settled output, efficiency, duty, VC, least idle time and every loss over

@@ -1365,12 +1365,6 @@ netlists to the last printed digit (droop 0.432389%, ripple 0.445405%, margin 60
 9.5 Run time
 ~~~~~~~~~~~~
 
-Two looser settings were tried on the long runs, each as a scratch configuration outside signoff/
-(build/trial) on the extracted core of the revision before the fill-exclusion repair, with the
-closed-loop decks as they are in CI. A setting was to be kept only if all ten long runs finished
-and every figure moved by less than 0.01% of 1.8 V and 1 degree of margin. Neither finished all
-ten, so both were dropped and the configuration keeps reltol 1e-4, trtol 7 and chgtol 1e-15.
-
 .. list-table:: Tolerance attempts on the ten long runs
    :header-rows: 1
    :widths: 30 70
@@ -1383,6 +1377,27 @@ ten, so both were dropped and the configuration keeps reltol 1e-4, trtol 7 and c
    * - reltol 2e-4
      - The load step at slow_cold stopped at 128.8 us with 'timestep too small' at the reference's
        start-up node (kick). The other runs were stopped once that had happened.
+   * - reltol 2e-4, trtol 14, xtrtol 14 in the loop deck, with itl4=300
+     - All ten ran through, in 598 to 875 s of CPU each against 806 to 979 s for the load steps
+       of the CI run. The loops' output figures moved by at most 0.0073% of 1.8 V, but the margin moved
+       by 8.8 degrees at tt, 0.35 V (53.17 against 61.97), 2.1 and 1.6 degrees at 0.65 V at
+       slow_cold and fast_hot, and the estimate refused the loop record at fast_hot, 0.35 V. The
+       load step at tt ended nearly continuous (1.0 ns of idle against 161 ns), its late error
+       moved by 0.033% of 1.8 V, and model_step read 0.2045% against its 0.2% row.
+
+The first two settings were tried, each as a scratch configuration outside signoff/ (build/trial),
+on the extracted core of the revision before the fill-exclusion repair, and the third on this
+revision after the configuration set itl4=300 (`signoff sim` of each long case into its own run
+folder, against the CI run of the same revision). A setting was to be kept
+only if all ten long runs finished and every figure moved by less than 0.01% of 1.8 V and
+1 degree of margin. None met that, so the configuration keeps reltol 1e-4, trtol 7 and chgtol
+1e-15.
+
+The CI run of revision 67938b2 on a clean clone (`.ci/run`, 329 tests, every configuration SIGNOFF
+PASS) took 221.3 CPU-minutes and 74.1 minutes of wall time, while other runs shared the 8 cores, so
+the aim of 150 CPU-minutes is not met. The spec check of signoff/lubro.toml took 3563 s of wall
+time in it, and its three load-step runs took 893, 806 and 979 s of CPU at tt, slow_cold and
+fast_hot (the bench's own cpu lines). The ten long runs remain the bulk of the CI time.
 
 An earlier release was judged on the load-step record at slow_cold and the loop record at tt
 (the corners with the slowest and the fastest bias). The clock period is within 0.01% of its
@@ -1540,7 +1555,7 @@ corners where the estimate was in question.
      - Estimate, before the repairs
    * - fast_hot
      - 58.48 deg at 14.25 kHz
-     - FASTHOT_ESTIMATE
+     - 56.53 deg
      - 49.0 deg (tones 57.95 deg at 13.9 kHz)
    * - ff_cold
      - 58.45 deg at 18.19 kHz

@@ -392,7 +392,9 @@ still have stopped a tape-out review. Each is repaired in the revision that foll
        zero within ten crossovers. Standard errors are capped at the spread of their bounds.
      - Unit tests in tests/test_margin.py for the four cases (each reads low or is refused) and the
        typical loop record, and the project's rows main_output, main_phase_margin and
-       main_release_overshoot, which judge in CI the run of the main job.
+       main_release_overshoot, which judge in CI the run of the main job. `make` names the loop
+       run's folder (build/signoff/main), and tests/test_summary.py checks that the main job's
+       summary reads it.
    * - E4
      - The model bench ran its own transistor loop at 0.5 V at each corner, repeating the first
        75 us of the load-step run, and CI took 231.7 CPU-minutes, more than a 2-core machine can
@@ -401,8 +403,11 @@ still have stopped a tape-out review. Each is repaired in the revision that foll
      - high
      - One load-step command bench runs the parameter decks, the transistor load step and the
        model through the same release and step. It stops before the transistors only for a clock
-       outside 1.5 to 2.5 MHz and exits non-zero on a stopped run. Looser tolerances were tried on
-       the long runs and stopped with 'timestep too small', so they were not kept.
+       outside 1.5 to 2.5 MHz and exits non-zero on a stopped run. itl4=300 lets the extracted
+       core at slow_cold run through. Three looser tolerance settings were tried on the long runs;
+       two stopped with 'timestep too small' and the third moved the margin by up to 8.8 degrees,
+       so none was kept.
      - Rows model_agreement (locked, now read from the load-step bench), model_droop and
        model_step at every corner. The CPU time of the whole CI run is printed at its end and
-       recorded with each long run's in the design notes, section 9.5.
+       recorded in the design notes, section 9.5: 221.3 CPU-minutes at revision 67938b2, so the
+       aim of 150 is not met and CI still does not fit a 2-core machine.

@@ -29,35 +29,38 @@ The table gives the worst figure of each row of the specification over its corne
 The five core blocks (reference, oscillator, PWM comparator, error amplifier and divider) are
 drawn, and every row below runs on their extracted netlists, with the gate driver and power switch
 as schematics. The figures come from `signoff run signoff/lubro.toml` in the CI run of revision
-659a38a on a clean clone, whose circuits, layout and benches are those of this revision.
+67938b2 on a clean clone, whose circuits, layout and benches are those of this revision.
 
 | row | limit | worst figure | at | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| output_every_corner | within 4% | +0.049% | fast_hot, 0.35 V | loop | extracted core | met |
-| output_typical | within 2% | -0.019% | tt, 0.65 V | loop | extracted core | met |
+| output_every_corner | within 4% | -0.050% | slow_cold, 0.35 V | loop | extracted core | met |
+| output_typical | within 2% | -0.025% | tt, 0.65 V | loop | extracted core | met |
 | offset_3sigma | at most 10 mV | 6.30 mV | tt, 30 samples | offset | extracted amplifier and divider | met |
-| frequency | 1.5 to 2.5 MHz | 1.639 to 2.324 MHz | slow_cold 2.0 V, fast_hot 1.6 V | oscillator | extracted core | met |
-| startup | at most 20 us | 5.93 us | slow_cold | startup | extracted core | met |
-| quiescent_current | at most 16 uA | 11.33 uA | tt | quiescent | extracted core | met |
-| load_step_droop | under 3% | 0.56% | fast_hot | loadstep | extracted core | met |
+| frequency | 1.5 to 2.5 MHz | 1.639 to 2.326 MHz | slow_cold 1.8 V, fast_hot 1.6 V | oscillator | extracted core | met |
+| startup | at most 20 us | 5.95 us | slow_cold | startup | extracted core | met |
+| quiescent_current | at most 16 uA | 11.34 uA | tt | quiescent | extracted core | met |
+| load_step_droop | under 3% | 0.55% | fast_hot | loadstep | extracted core | met |
 | load_step_recovery | at most 50 us | 0 us (never left 2%) | every corner | loadstep | extracted core | met |
-| load_step_ripple | under 1% | 0.48% | fast_hot | loadstep | extracted core | met |
-| loop_phase_margin | at least 45 deg | 49.0 deg (estimate) | fast_hot, 0.35 V | loop | extracted core | met |
-| load_step_phase_margin | at least 45 deg | 56.2 deg (estimate) | slow_cold | loadstep | extracted core | met |
-| model_agreement | within 1% | +0.006% | slow_cold, 0.5 V | model | model and extracted core | met |
-| efficiency (stretch) | at least 60% | 61.7% | tt, 0.5 V | loop | extracted core | see below |
+| load_step_ripple | under 1% | 0.47% | slow_cold | loadstep | extracted core | met |
+| loop_phase_margin | at least 45 deg | 56.0 deg (estimate) | slow_cold, 0.65 V | loop | extracted core | met |
+| load_step_phase_margin | at least 45 deg | 55.3 deg (estimate) | slow_cold | loadstep | extracted core | met |
+| model_agreement | within 1% | +0.004% | slow_cold, 0.5 V | loadstep | model and extracted core | met |
+| efficiency (stretch) | at least 60% | 61.6% | tt, 0.5 V | loop | extracted core | met |
 
-The efficiency run printed 61.7%, but that CI run voided its figures, because the margin fit,
-which no row needs at 0.5 V, refused the record and printed its refusal as an error. The refusal
-is now printed as a note, so the figure is judged again from this revision on.
+Over cycles 150 to 200 at tt the cycle mean of the output still rises about 50 uV/us, so the
+100 nF store takes about 9 uW (50 uV/us x 100 nF x 1.8 V) that the efficiency figure does not count,
+about 1.6 points.
 
 The phase margins are estimates. The cycle means after the load step are fitted to the response
 of a loop of the known structure (integrator, R1 C1 zero, C2 pole, converter pole and a delay of
-up to 1.5 cycles), and the lowest margin among the fits near the best, less two standard errors,
-is reported. On synthetic loops with the design's zero the estimate lies within 0.7 degrees of
-the truth, and on the transistors it reads 0.8 to 3.4 degrees below the loop gain measured by
-tones at tt, slow_cold and fast_hot (design notes, section 8.2). A record the fit cannot explain
-gives no figure, and the row then fails.
+up to 3 cycles), with a slow drift and a right-half-plane zero as further families, and the lowest
+margin among the fits near the best, less two standard errors, is reported. A fitted R1 C1 zero
+below its corner range, and a right-half-plane zero within ten crossovers, are refused, and a
+refused record fails the row. On synthetic loops with the design's zero from 10 to 50 kHz and 35
+to 70 degrees the estimate reads 0.54 to 0.94 degrees low, and it reads through the drift cases
+of the design review. On the transistors it reads 62.5 degrees at tt, 0.5 V against 65.6 degrees
+from tones on the reference, 56.5 degrees at fast_hot, 0.35 V against 58.5 degrees, and 49.8
+degrees at ff, -40 C, 0.35 V against 58.5 degrees (design notes, sections 9.3 and 9.6).
 
 The load-step ripple window opens after the droop's lowest point, and still holds the recovery of
 the cycle means from it along the R1 C1 tail, so load_step_ripple bounds the ripple from above.
@@ -66,16 +69,25 @@ The project's own rows hold cases of the design review.
 
 | row | limit | worst figure | at | bench | netlist |
 |---|---|---|---|---|---|
-| release_overshoot | at most 2% above 1.8 V | +0.041% | tt, 0.35 V | loop | extracted core |
+| release_overshoot | at most 2% above 1.8 V | +0.036% | tt, 0.35 V | loop | extracted core |
+| main_output | within 2% | -0.030% | tt, 0.5 V | loop | extracted core |
+| main_phase_margin | at least 45 deg | 63.2 deg (estimate) | tt, 0.5 V | loop | extracted core |
+| main_release_overshoot | at most 2% above 1.8 V | +0.029% | tt, 0.5 V | loop | extracted core |
 | driver_max_duty | 0.75 to 0.92 | 0.80 to 0.87 | slow_cold, fast_hot | driver | extracted comparator, schematic driver |
-| model_frequency | 1.5 to 2.5 MHz | 1.640 to 2.320 MHz | slow_cold, fast_hot | model | extracted core, taken by the model |
-| frequency_mismatch (oscillator) | 1.5 to 2.5 MHz at 3 sigma | 1.565 to 2.380 MHz | slow_cold 1.6 V, fast_hot 1.6 V, 30 samples | oscillator | extracted oscillator |
+| model_frequency | 1.5 to 2.5 MHz | 1.639 to 2.322 MHz | slow_cold, fast_hot | loadstep | extracted oscillator, taken by the model |
+| model_droop | within 20% of the transistors' droop | -9.4% | slow_cold, 0.5 V | loadstep | model and extracted core |
+| model_step | within 0.2% of the transistors' cycle means | 0.038% | slow_cold, 0.5 V | loadstep | model and extracted core |
+| frequency_mismatch (oscillator) | 1.5 to 2.5 MHz at 3 sigma | 1.565 to 2.387 MHz | slow_cold 1.6 V, fast_hot 1.6 V, 30 samples | oscillator | extracted oscillator |
 
-The model bench measures the real-number model's parameters on the blocks of each corner, runs the
-model and the transistor loop at 0.5 V, and compares their settled output (model_agreement). A
-corner whose parameters lie outside the range over which the model was checked gets no agreement
-figure and its transistor loop is not run. The planted fault threshold_resistor_halved doubles
-the frequency, which fails model_frequency within the oscillator deck.
+The load-step bench measures the real-number model's parameters on the blocks of each corner,
+runs the transistor load step at 0.5 V and runs the model through the same release and step. It
+compares the mean output over the 40 cycles before the step (model_agreement), the droop
+(model_droop) and the cycle means over the 60 us after the step (model_step). The window before
+the step lies on the tail of the release, so the model is compared on that tail, not on a settled
+level. A clock outside 1.5 to 2.5 MHz stops the bench before the transistor run, and a corner whose
+other parameters lie outside the model's checked range gets no model figures. The planted fault
+threshold_resistor_halved doubles the frequency, which fails model_frequency on the oscillator
+deck alone.
 
 Each drawn block also has a configuration of its own, which requires zero DRC errors, an LVS
 match and its row on the extracted netlist at every corner. The figures come from `signoff run
@@ -84,9 +96,9 @@ signoff/NAME.toml` in the same CI run.
 | block | row | limit | figure | area |
 |---|---|---|---|---|
 | bias_reference | startup.current_time_us | at most 20 us | 5.51 to 6.49 us | 7,953 um2 |
-| oscillator | oscillator.frequency_mhz | 1.5 to 2.5 MHz | 1.639 to 2.324 MHz | 28,997 um2 |
-| oscillator | frequency_mismatch, 3 sigma of 30 samples | 1.5 to 2.5 MHz | 1.565 to 2.380 MHz | |
-| pwm_comparator | pwm.delay_ns | at most 20 ns | 10.37 to 11.16 ns | 16,642 um2 |
+| oscillator | oscillator.frequency_mhz | 1.5 to 2.5 MHz | 1.642 to 2.330 MHz | 28,245 um2 |
+| oscillator | frequency_mismatch, 3 sigma of 30 samples | 1.5 to 2.5 MHz | 1.565 to 2.387 MHz | |
+| pwm_comparator | pwm.delay_ns | at most 20 ns | 12.96 to 14.72 ns | 16,642 um2 |
 | error_amplifier | offset.input_offset_mv | at most 10 mV (3 sigma) | 4.84 mV | 58,903 um2 |
 | feedback_divider | divider.input_error_mv | at most 10 mV (3 sigma) | 3.10 mV | 4,833 um2 |
 
@@ -105,17 +117,17 @@ draws.
 | error_amplifier | ![error_amplifier](doc/figures/layout_error_amplifier.png) |
 | feedback_divider | ![feedback_divider](doc/figures/layout_feedback_divider.png) |
 
-The closed loop was also run once outside CI at the crossings of the specification's ranges (ss at
-105 C, ff at -40 C, tt with wcs and with bcs passives), on the schematic. It regulates within 0.45%
-at every crossing, and the least idle time, 31 ns at ff, -40 C, 0.35 V, keeps the converter
-discontinuous once settled. Those runs were made on the blocks before the repairs of this
-revision and were not repeated. The redesigned oscillator was run at ss, 1.6 V and 105 C
-(1.609 MHz). The design notes (sections 5 and 8) give every figure and its command.
+The closed loop was also run outside CI at the crossings of the specification's ranges (ss at
+105 C, ff at -40 C, tt with wcs and with bcs passives) on the extracted core, with `make crossings`.
+It regulates within 0.42% at every crossing and is discontinuous once settled, with at least 74 ns
+of idle time a cycle (ff, -40 C, 0.35 V). Those runs were made before the configuration set
+itl4=300 and were not repeated with it. The design notes (sections 5 and 9.6) give every figure
+and its command.
 
 The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest figure, the
 typical curves, the loss breakdown, the loop gain and the model. Its main curves are below, made by
 `make plots` (doc/plots.py). The first two come from the loop and loadstep benches at tt on the
-extracted core in the CI run of revision 659a38a, with the model overlaid, the last two from the
+extracted core in the CI run of revision 67938b2, with the model overlaid, the last two from the
 model's sweeps (`make sweep`) and tones on the reference (`make stability`, `make records`). The
 efficiency curve was not remade at this revision and shows the previous one (datasheet,
 section 6).
@@ -172,7 +184,7 @@ The project needs these tools on the machine:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top cell `lubro.spice` that only wires them |
 | `benches/` | ngspice testbenches and the bench power stage |
-| `measure/` | cycle means, windows and the phase-margin estimate of the closed-loop benches, the model bench, loop gain by tones and the loss breakdown |
+| `measure/` | cycle means, windows and the phase-margin estimate of the closed-loop benches, the load-step command bench, loop gain by tones and the loss breakdown |
 | `model/` | the real-number SystemVerilog model (`lubro.sv`), its testbench, its runner and its sweeps |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
 | `layout/` | `draw.py`, the KLayout script that draws the five core blocks into `build/gds` |
@@ -185,4 +197,6 @@ The project needs these tools on the machine:
 `signoff/pending` lists every row that is not met and every part that is not built yet, each with
 its reason. CI prints it at the end of every run.
 At this revision every row of the specification is met. The list holds the parts of burst mode,
-the integrated cold start and the rest of the layout, which are planned and not built yet.
+the integrated cold start and the rest of the layout, which are planned and not built yet, and
+the CI time: the whole .ci/run of revision 67938b2 took 221.3 CPU-minutes, more than a 2-core
+machine finishes within CI's 120 minutes (design notes, section 9.5).
