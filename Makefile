@@ -13,7 +13,7 @@ VENV    := build/venv
 PYTHON  := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop test unit signoff layout pictures crossings bench agreement sweep stability records plots setup clean
+.PHONY: loop test unit signoff layout pictures crossings full-load bench agreement sweep stability records plots setup clean
 
 # closed loop at typical, 0.5 V input (about 14 minutes). The run folder is
 # named here, because signoff sim writes elsewhere without --out.
@@ -46,6 +46,11 @@ pictures: layout
 crossings: setup layout
 	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 -j $(JOBS) --out build/signoff/crossings_loop
 	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs -j $(JOBS) --out build/signoff/crossings_blocks
+
+# loop at 0.35 V with the 180 uA sink, tt, ss and ff at -40 and 105 C and tt
+# at 27 C, outside CI (about 25 minutes on 7 cores)
+full-load: setup layout
+	$(SIGNOFF) sim corners/full_load.toml loop --corner tt,tt_cold,tt_hot,slow_cold,ss_hot,ff_cold,fast_hot -j $(JOBS) --out build/signoff/full_load
 
 # ---------------------------------------------------------------------------
 # Model and records, outside CI

@@ -19,9 +19,8 @@ vmeter_p  vdd       vdd_pwm   0
 vmeter_d  vdd       vdd_drv   0
 vmeter_t  vdd       vdrv      0
 
-xbias     vdd 0 ibias_osc bias_pwm ibias_ea bias_drv  bias_reference
+xbias     vdd 0 ibias_osc bias_pwm ibias_ea ibias_spare bias_reference
 vbias_p   ibias_pwm bias_pwm  0
-vbias_d   ibias_drv bias_drv  0
 * outputs of the absent blocks
 vspare_o  vdd       ibias_osc 0
 vspare_e  vdd       ibias_ea  0
@@ -31,7 +30,7 @@ vspare_e  vdd       ibias_ea  0
 * ---------------------------------------------------------------------------
 
 xpwm      vdd_pwm 0 ibias_pwm ramp vc set                 pwm_comparator
-xdrv      vdd_drv vdrv 0 ibias_drv set clk en gate        gate_driver
+xdrv      vdd_drv vdrv 0 set clk en gate                  gate_driver
 xswitch   drain gate 0                                    power_switch
 rdrain    vdd drain 300
 
@@ -63,7 +62,7 @@ rvc       vc_in     vc    10k
 * ---------------------------------------------------------------------------
 
 .save v(ramp) v(set) v(gate) v(clk) v(vc) v(xpwm.shift) v(xdrv.armed)
-+ i(vmeter_p) i(vmeter_d) i(vmeter_t) i(vbias_p) i(vbias_d)
++ i(vmeter_p) i(vmeter_d) i(vmeter_t) i(vbias_p)
 .tran 0.2n 14u
 
 * enable low holds the switch off
@@ -107,10 +106,8 @@ rvc       vc_in     vc    10k
 .meas tran ibp_zero avg i(vbias_p)  from=12u to=14u
 .meas tran ipwm_zero_ua param='(ip_zero-ibp_zero)/1u'
 .meas tran id_zero  avg i(vmeter_d) from=12u to=14u
-.meas tran ibd_zero avg i(vbias_d)  from=12u to=14u
-.meas tran idrv_ua  param='(id_zero-ibd_zero)/1u'
+.meas tran idrv_ua  param='id_zero/1u'
 .meas tran ibias_pwm_ua param='ibp_zero/1u'
-.meas tran ibias_drv_ua param='ibd_zero/1u'
 .meas tran it_mid   avg i(vmeter_t) from=10u to=10.5u
 .meas tran ivdrv_ua param='it_mid/1u'
 .meas tran gate_zero_v max v(gate) from=11.5u to=14u

@@ -1,15 +1,17 @@
 LUBRO closed loop with bench power stage
 * ---------------------------------------------------------------------------
-* loop.sp  closed loop, 10 kohm, 18 uA step after cycle 200
+* loop.sp  closed loop, 10 kohm and sink, 18 uA step after cycle 200
 * ---------------------------------------------------------------------------
 
 .include ../cells/lubro.spice
 .include power_stage.spice
 
 .param vin=0.5
+.param isink=0
 
+* isink is the switched sink, on from the start where it is set
 xdut vout vout sw vref en 0 lubro
-xstage sw vout en sink_unused power_stage vin={vin} isink=0 tsink=1 trelease=25u
+xstage sw vout en sink_unused power_stage vin={vin} isink={isink} tsink=1n trelease=25u
 
 vreference vref_source 0 {vref}
 rreference vref_source vref 1k

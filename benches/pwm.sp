@@ -14,7 +14,7 @@ PWM comparator delay into the gate driver
 
 vsupply   vdd       0         {vdd}
 
-xbias     vdd 0 ibias_osc ibias_pwm ibias_ea ibias_drv   bias_reference
+xbias     vdd 0 ibias_osc ibias_pwm ibias_ea ibias_spare bias_reference
 * outputs of the absent blocks
 vspare_o  vdd       ibias_osc 0
 vspare_e  vdd       ibias_ea  0
@@ -24,7 +24,7 @@ vspare_e  vdd       ibias_ea  0
 * ---------------------------------------------------------------------------
 
 xpwm      vdd 0 ibias_pwm ramp vc set                     pwm_comparator
-xdrv      vdd vdd 0 ibias_drv set clk en gate             gate_driver
+xdrv      vdd vdd 0 set clk en gate                       gate_driver
 xswitch   drain gate 0                                    power_switch
 rdrain    vdd drain 300
 

@@ -21,7 +21,7 @@ rsupply    supply         vdd  2
 * ---------------------------------------------------------------------------
 
 * the error amplifier output of the reference sinks straight from vdd
-xbias      vdd 0 ibias_osc ibias_pwm vdd ibias_drv  bias_reference
+xbias      vdd 0 ibias_osc ibias_pwm vdd ibias_spare bias_reference
 xosc       vdd 0 ibias_osc ramp clk                 oscillator
 
 * ---------------------------------------------------------------------------
@@ -35,7 +35,7 @@ xpwm       vdd 0 ibias_pwm ramp vc set              pwm_comparator
 * enable follows the rail
 venable    enable_source  0    pwl(0 0 5u {vdd})
 renable    enable_source  en   1k
-xdrv       vdd vdd 0 ibias_drv set clk en gate      gate_driver
+xdrv       vdd vdd 0 set clk en gate                gate_driver
 
 xswitch    sw gate 0                                power_switch
 rswitch    vdd            sw   1k

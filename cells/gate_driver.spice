@@ -2,22 +2,28 @@
 * gate_driver.spice  PWM latch and tapered switch driver
 * ---------------------------------------------------------------------------
 
-.subckt gate_driver vdd vdrv vss ibias set clk en gate
+.subckt gate_driver vdd vdrv vss set clk en gate
 
 * ---------------------------------------------------------------------------
-* Bias and blanking timer
+* Blanking timer
 * ---------------------------------------------------------------------------
 
-* 0.5 uA unit, w=2u l=4u
-xmp_bias   ibias  ibias  vdd    vdd   sg13_hv_pmos w=2u   l=4u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* one unit charges the timer
-xmp_charge timer  ibias  vdd    vdd   sg13_hv_pmos w=2u   l=4u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* empties the timer well inside a 10 ns clock pulse
-xmn_clear  timer  clk    vss    vss   sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-* 17 fF, with about 12 fF of gates and wiring gives 60 ns at typical
-xc_timer   timer  vss    cap_cmim w=3.4u l=3.4u
-* The timer crosses the threshold at about 20 mV/ns, so this inverter is made
-* long to hold its crowbar current to a small share of the 0.3 uA budget.
+* The timer is an RC from the rail, so the blanking scales with the clock
+* period over process and temperature and the highest duty stays near 0.89.
+* R_t is half of R_th in the same rppd units, and C_t is cmim like C_r. C_t
+* is kept well above the resistor's own 50 fF, so that the blanking hardly
+* depends on the width of the clock pulse.
+xr_timer1  vdd    timer1 vss          rppd w=0.5u l=257u
+xr_timer2  timer1 timer2 vss          rppd w=0.5u l=257u
+xr_timer3  timer2 timer3 vss          rppd w=0.5u l=257u
+xr_timer4  timer3 timer  vss          rppd w=0.5u l=257u
+* 74 fF for 47 ns at typical
+xc_timer   timer  vss    cap_cmim w=7u l=7u
+* empties C_t within a 3 ns clock pulse
+xmn_clear  timer  clk    vss    vss   sg13_hv_nmos w=2u   l=0.45u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* The timer crosses the threshold near 1.0 V at about 12 mV/ns, so this
+* inverter is made long to hold its crowbar current to a small share of the
+* driver's current.
 xmn_blank  blank  timer  vss    vss   sg13_hv_nmos w=0.5u l=4u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmp_blank  blank  timer  vdd    vdd   sg13_hv_pmos w=0.5u l=2u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 * minimum inverter restores the edge
