@@ -47,10 +47,13 @@ crossings: setup layout
 	$(SIGNOFF) sim corners/crossings.toml loop --corner ss_hot,ff_cold,tt_wcs,tt_bcs --at vin=0.35,0.65 -j $(JOBS) --out build/signoff/crossings_loop
 	$(SIGNOFF) sim corners/crossings.toml startup driver --corner ss_hot,ff_hot_low,ff_cold,tt_wcs,tt_bcs -j $(JOBS) --out build/signoff/crossings_blocks
 
-# loop at 0.35 V with the 180 uA sink, tt, ss and ff at -40 and 105 C and tt
-# at 27 C, outside CI (about 25 minutes on 7 cores)
+# loop at 0.35 V with the 180 uA sink and the highest duty with the real clock,
+# tt, ss and ff at -40 and 105 C and tt at 27 C, outside CI (about 25 minutes
+# on 7 cores)
+FULL_LOAD_CORNERS := tt,tt_cold,tt_hot,slow_cold,ss_hot,ff_cold,fast_hot
 full-load: setup layout
-	$(SIGNOFF) sim corners/full_load.toml loop --corner tt,tt_cold,tt_hot,slow_cold,ss_hot,ff_cold,fast_hot -j $(JOBS) --out build/signoff/full_load
+	$(SIGNOFF) sim corners/full_load.toml loop --corner $(FULL_LOAD_CORNERS) -j $(JOBS) --out build/signoff/full_load
+	$(SIGNOFF) sim corners/full_load.toml ceiling --corner $(FULL_LOAD_CORNERS) --at vdd=1.8 -j $(JOBS) --out build/signoff/ceiling
 
 # ---------------------------------------------------------------------------
 # Model and records, outside CI

@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 
 * The timer is an RC from the rail, so the blanking scales with the clock
-* period over process and temperature and the highest duty stays near 0.89.
+* period over process and temperature and the highest duty stays near 0.88.
 * R_t is half of R_th in the same rppd units, and C_t is cmim like C_r. C_t
 * is kept well above the resistor's own 50 fF, so that the blanking hardly
 * depends on the width of the clock pulse.

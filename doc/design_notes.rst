@@ -112,6 +112,19 @@ kept. Figures are from the schematic at the corner named.
        tests/test_summary.py checks in a dry run of make that the summary reads the folder that
        the run writes.
 
+   * - gate_driver
+     - At 0.35 V with 10 kohm and the 180 uA sink, ff at -40 C lost the rail (-5.56%). The highest
+       duty was 1 less a fixed blanking time times the clock frequency, so it was lowest (0.829)
+       at the fastest clock, and the blanking's share of the period grew as the temperature fell.
+     - The blanking timer is an RC of rppd and cmim from the rail, so the blanking scales with
+       C_r R_th as the period does, and the highest duty is 0.878 to 0.887 at the seven corners
+       of section 10.
+   * - loop bench, 0.35 V with the 180 uA sink
+     - At tt and -40 C ngspice stopped at 142.0 us with 'timestep too small' in the rectifier, as
+       the switch turned on into a conducting rectifier.
+     - itl4=1000. The run then went through, as it did with a 1 ns largest step, abstol 1e-11 or
+       gmin 1e-11, and the four runs agreed within 0.002% of the output.
+
 2 Departures from the plan
 --------------------------
 
@@ -1570,3 +1583,146 @@ term for a drift and could not explain the record, so its standard error grew to
 and it refused. The drift family of section 9.3 takes the fall as a drift with its own time
 constant and reads the loop through it. Its figure of 49.75 degrees lies 8.7 degrees below the
 tones. Why it reads that far low was not traced further.
+
+10 Duty ceiling at the fastest clock
+------------------------------------
+
+10.1 The failing case
+~~~~~~~~~~~~~~~~~~~~~
+
+The specification asks for row 1 at every corner with the 10 kohm load and the 180 uA sink, and
+it does not leave out 0.35 V with the sink on. The loop bench takes the sink as the parameter
+isink, on from the start, and signoff/full_load.toml holds the case at ff and -40 C with bcs
+passives as the row output_full_load. On the revision before the repair the row failed, and the
+same case failed or came close at the other corners (`signoff sim corners/full_load.toml loop
+--corner CORNER`, extracted core). The drift is the difference of the last and first ten cycle
+means of the window.
+
+.. list-table:: 0.35 V with the 180 uA sink, before the repair
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Corner
+     - Window error
+     - Drift
+     - Mean duty
+     - VC
+     - Note
+   * - ff_cold
+     - -5.557%
+     - -0.289%
+     - 0.829
+     - 0.479 V
+     - duty at the ceiling
+   * - tt_cold
+     - -2.944%
+     - +0.338%
+     - 0.829
+     - 0.473 V
+     - duty at the ceiling
+   * - slow_cold
+     - +0.463%
+     - +0.902%
+     - 0.811
+     - 0.733 V
+     -
+   * - tt
+     - -0.197%
+     - +0.189%
+     - 0.816
+     - 0.776 V
+     -
+   * - fast_hot
+     - -0.287%
+     - -0.094%
+     - 0.798
+     - 0.774 V
+     -
+
+VC below the ramp floor means that the loop had run out of duty. The highest duty was 1 less the
+sum of the clock pulse, the blanking and the driver's delays, times the clock frequency. The
+blanking came from a 0.5 uA unit of the PTAT reference into a 17 fF cmim against an inverter's
+threshold, so it went as C V_trip R / V_T, while the period goes as C_r R_th. Its share of the
+period therefore grew as the temperature fell, from about 0.10 at 105 C to 0.15 at -40 C, and the
+ceiling was lowest at ff and -40 C, where the clock is fastest. The bench benches/ceiling.sp runs the
+reference, oscillator, PWM comparator, driver and switch on a 1.8 V rail with VC at 0.3 V and
+measures the highest duty with the oscillator's own clock (`signoff sim corners/full_load.toml
+ceiling --corner CORNER --at vdd=1.8`, extracted core, on the revision before the repair and on
+this one).
+
+.. list-table:: Highest duty with the oscillator's own clock, 1.8 V rail
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Period
+     - Clock pulse
+     - Blanking, before
+     - Ceiling, before
+     - Blanking, now
+     - Ceiling, now
+   * - tt
+     - 515 ns
+     - 10.2 ns
+     - 63.0 ns
+     - 0.859
+     - 50.6 ns
+     - 0.883
+   * - tt_cold
+     - 512 ns
+     - 11.4 ns
+     - 76.8 ns
+     - 0.828
+     - 50.8 ns
+     - 0.879
+   * - tt_hot
+     - 520 ns
+     - 9.2 ns
+     - 52.6 ns
+     - 0.882
+     - 50.9 ns
+     - 0.885
+   * - slow_cold
+     - 609 ns
+     - 13.4 ns
+     - 90.5 ns
+     - 0.830
+     - 60.1 ns
+     - 0.880
+   * - ss_hot
+     - 619 ns
+     - 10.6 ns
+     - 61.3 ns
+     - 0.885
+     - 59.6 ns
+     - 0.887
+   * - ff_cold
+     - 424 ns
+     - 9.7 ns
+     - 64.4 ns
+     - 0.826
+     - 42.5 ns
+     - 0.878
+   * - fast_hot
+     - 430 ns
+     - 8.0 ns
+     - 44.6 ns
+     - 0.879
+     - 42.9 ns
+     - 0.882
+
+10.2 Repair
+~~~~~~~~~~~
+
+The timer now charges from the rail through an rppd resistor into a cmim capacitor and is
+emptied by the clock, so the blanking goes as R_t C_t and keeps a fixed share of the period over
+process and temperature, as the table shows. The driver takes no bias current any more, and the
+reference's fourth output is left spare.
+
+The resistor's own capacitance is large against a small timer capacitor. Eight units of 257 um
+(R_th's unit) with a 45 fF capacitor gave 47 ns with a 4.5 ns clock pulse, but the clock pulse
+also drains the resistor's distributed charge, and the blanking ran from 42 to 62 ns for pulses
+of 3 to 10 ns. With four units and 74 fF it runs from 45.5 to 50.6 ns over the same pulses
+(gate driver alone, ideal clock through 1 kohm, tt), and the clear switch is 2 um wide so that
+it empties the capacitor within a 3 ns pulse. The extracted oscillator's pulse is 8 to 13 ns
+over the corners, near the driver bench's 10 ns.

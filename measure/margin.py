@@ -286,8 +286,10 @@ def _margin_spread(solution, residual, extras, delay, lower, upper):
 
     Parameters held at a bound are left out, because the fit could not move them. The solver does not
     always mark a parameter that stopped a hair inside its bound, so those count as held too. The
-    bounds also cap each parameter's standard error at that of an even spread over its range, so
-    that a poorly determined converter pole cannot swamp the rest.
+    bounds also enter as an even spread over each parameter's range, added to the fit's information,
+    so that a poorly determined converter pole cannot swamp the rest. Capping its own error alone is
+    not enough: the crossover and the zero trade with it, and their errors would still carry its
+    whole spread.
     """
     held = (solution.x - lower < BOUND_MARGIN) | (upper - solution.x < BOUND_MARGIN)
     free = (solution.active_mask == 0) & ~held
@@ -297,10 +299,8 @@ def _margin_spread(solution, residual, extras, delay, lower, upper):
     linear = 3 + ("drift" in extras)
     degrees = len(residual) - np.count_nonzero(free) - linear
     variance = float(np.sum(residual**2)) / max(degrees, 1)
-    covariance = variance * np.linalg.pinv(jacobian.T @ jacobian)
     widest = (upper - lower)[free] / math.sqrt(12)
-    shrink = np.minimum(1.0, widest / np.sqrt(np.maximum(np.diag(covariance), 1e-300)))
-    covariance *= np.outer(shrink, shrink)
+    covariance = np.linalg.pinv(jacobian.T @ jacobian / variance + np.diag(1 / widest**2))
 
     gradient = np.zeros(np.count_nonzero(free))
     for k, index in enumerate(np.nonzero(free)[0]):

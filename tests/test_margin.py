@@ -221,6 +221,15 @@ def test_the_judged_records_give_a_figure(name):
     assert 45 <= margin.phase_margin(*margin.read_means(CASES / f"{name}.csv")) <= 75
 
 
+def test_a_converter_pole_at_its_bound_does_not_swamp_the_error():
+    # The drift fits leave the converter pole a hair above 10 Hz and undetermined, and the crossover
+    # and the zero trade with it. Capping the pole's own error left theirs at 7 to 8.5 degrees of
+    # margin, and the record was refused. Tones on the reference read 58.5 deg at this corner with the
+    # former blanking timer, whose loop record differs from this one by 10 uV.
+    t, y = margin.read_means(CASES / "loop_fast_hot_0.35_pole_at_bound.csv")
+    assert 45 <= margin.phase_margin(t, y) <= 58.5
+
+
 def test_means_round_trip(tmp_path):
     time, response = design_step()
     path = tmp_path / "means.csv"
