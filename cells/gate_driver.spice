@@ -11,13 +11,13 @@
 * The timer is an RC from the rail, so the blanking scales with the clock
 * period over process and temperature and the highest duty stays near 0.88.
 * R_t is half of R_th in the same rppd units, and C_t is cmim like C_r. C_t
-* is kept well above the resistor's own 50 fF, so that the blanking hardly
-* depends on the width of the clock pulse.
+* is kept above the resistor's own 50 fF, so that the blanking moves by only
+* 5 ns between a 3 ns and a 10 ns clock pulse.
 xr_timer1  vdd    timer1 vss          rppd w=0.5u l=257u
 xr_timer2  timer1 timer2 vss          rppd w=0.5u l=257u
 xr_timer3  timer2 timer3 vss          rppd w=0.5u l=257u
 xr_timer4  timer3 timer  vss          rppd w=0.5u l=257u
-* 74 fF for 47 ns at typical
+* 74 fF for about 50 ns at typical
 xc_timer   timer  vss    cap_cmim w=7u l=7u
 * empties C_t within a 3 ns clock pulse
 xmn_clear  timer  clk    vss    vss   sg13_hv_nmos w=2u   l=0.45u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u

@@ -10,7 +10,7 @@ LUBRO boost controller for thermoelectric harvesters
 
 LUBRO is a voltage-mode PWM controller for a discontinuous-conduction boost converter on IHP
 SG13G2. It holds a 1.8 V storage rail from a thermoelectric harvester of 0.35 to 0.65 V
-open-circuit voltage, switches at 2 MHz and draws 11.3 uA at typical. An error amplifier compares
+open-circuit voltage, switches at 2 MHz and draws 11.2 uA at typical. An error amplifier compares
 the divided rail with a 1.2 V reference and moves the level that the oscillator's ramp is compared
 against, so the switch on-time follows the input, the load and the silicon. Every device is
 sg13_hv, every block runs from the output rail, and nothing is trimmed.
@@ -28,7 +28,10 @@ within 0.01%.
 
 The leading edge of each switch pulse is set when the ramp rises past VC less the level shift
 V_S, and the clock ends the pulse, so the duty is D = 1 - (VC - V_S) / V_H. The gate driver blanks
-the set input for about 64 ns after each clock, which bounds the duty near 0.84.
+the set input after each clock until an RC of rppd and cmim, charged from the rail, crosses an
+inverter's threshold. The blanking then keeps its share of the period over process and
+temperature, as the period goes with C_r R_th, and the duty is bounded at 0.878 to 0.887 over tt,
+ss and ff at -40 and 105 C (section 4).
 
 ::
 
@@ -41,10 +44,10 @@ the set input for about 64 ns after each clock, which bounds the duty near 0.84.
                              ^    ^            v
                         clk  |    +--set-- pwm_comparator <-- ramp
                              +--------------------------- oscillator
-                        bias_reference --> ibias_osc, _pwm, _ea, _drv
+                        bias_reference --> ibias_osc, _pwm, _ea
 
 The blocks are listed in the next table with their supply-current budgets at typical on the 1.8 V
-rail. The whole controller measures 11.33 uA against the 12.6 uA that the budgets add up to.
+rail. The whole controller measures 11.21 uA against the 12.6 uA that the budgets add up to.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +57,8 @@ rail. The whole controller measures 11.33 uA against the 12.6 uA that the budget
      - Function
      - Budget
    * - bias_reference
-     - Beta multiplier with an rppd resistor and a start-up leg, four 0.5 uA outputs
+     - Beta multiplier with an rppd resistor and a start-up leg, three 0.5 uA outputs in use and
+       one spare
      - 3.1 uA
    * - oscillator
      - cmim ramp from a mirrored current, NMOS reset, PMOS-input comparator against V_H = I R_th
@@ -69,7 +73,7 @@ rail. The whole controller measures 11.33 uA against the 12.6 uA that the budget
      - rhigh string of 1.8 Mohm, ratio 2/3, common centroid with dummies
      - 1.0 uA
    * - gate_driver
-     - Latch set by the comparator and reset by the clock, set blanking, tapered driver on vdrv
+     - Latch set by the comparator and reset by the clock, RC set blanking, tapered driver on vdrv
      - 0.3 uA
    * - power_switch
      - sg13_hv_nmos, 600 um by 0.45 um in 60 fingers, 3.3 to 4.9 ohm
@@ -217,11 +221,83 @@ The corners are tt at 27 C and 1.8 V, slow_cold (ss, wcs passives, -40 C, 1.6 V)
 (ff, bcs passives, 105 C, 2.0 V). The closed loop regulates its own rail, so its corners differ in
 process and temperature only.
 
+The heaviest specified case is 0.35 V with 10 kohm and the 180 uA sink. The row
+output_full_load holds it in CI at ff and -40 C with bcs passives, the corner with the fastest
+clock and the largest rectifier drop (signoff/full_load.toml), and `make full-load` runs it at
+tt, ss and ff at -40 and 105 C and at tt (extracted core, the sink on from the start, revision
+5d2924a). The table gives the mean output error over cycles 150 to 200 after the release, the
+spread of the cycle means over that window, the mean duty and VC, and the highest duty with the
+oscillator's own clock at the same corner (ceiling bench, 1.8 V rail).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 14 14 22
+
+   * - Corner
+     - Output error
+     - Cycle means, peak to peak
+     - Mean duty
+     - VC
+     - Highest duty
+   * - tt
+     - -0.234%
+     - 0.26%
+     - 0.820
+     - 0.774 V
+     - 0.883
+   * - tt, -40 C
+     - -0.259%
+     - 0.26%
+     - 0.843
+     - 0.750 V
+     - 0.879
+   * - tt, 105 C
+     - -0.228%
+     - 0.21%
+     - 0.798
+     - 0.800 V
+     - 0.885
+   * - slow_cold
+     - -0.094%
+     - 0.12%
+     - 0.755
+     - 0.854 V
+     - 0.880
+   * - ss, 105 C
+     - -0.099%
+     - 0.13%
+     - 0.732
+     - 0.895 V
+     - 0.887
+   * - ff, -40 C
+     - -0.226%
+     - 0.51%
+     - 0.808
+     - 0.736 V
+     - 0.877
+   * - fast_hot
+     - -0.274%
+     - 0.39%
+     - 0.791
+     - 0.778 V
+     - 0.882
+
+At tt and ss the cycle means still rise on the release's tail across the window and the
+converter stays at the edge of continuous conduction. With ff transistors it does not settle
+to one level. The duty creeps up in discontinuous conduction while the output sags, then runs
+continuous for about five cycles at its ceiling, the coil current builds up to 9 mA and the
+output recovers, and the cycle repeats every 22 to 26 cycles. The cycle means swing 0.51% peak
+to peak at -40 C and 0.39% at 105 C, against the 1% that row 6 allows after a load step. The
+loop is compensated for discontinuous conduction, and in continuous conduction its gain from
+the duty to the output is several times higher, so it does not hold a continuous operating
+point. The real-number model shows the same cycle at fast_hot (`python3 model/run.py` with the
+fast_hot parameters, `--sink-ua 180 --sink-us 0`). signoff/pending lists the swing as not met.
+
 Outside these conditions the controller behaves as follows.
 
 Low or collapsed rail
    The controller runs from the rail it regulates. With the rail below 1.8 V, FB lies below VREF,
-   the amplifier pulls VC down and the converter switches at its highest duty (about 0.84) until
+   the amplifier pulls VC down and the converter switches at its highest duty (about 0.88) until
    the rail recovers. The clock and the driver still run with the rail held at 1.2 V (1.83 MHz at
    tt, quiescent bench at vdd 1.2 V), and at 1.0 V the clock stops (`signoff sim
    signoff/lubro.toml quiescent --corner tt --at vdd=1.0,1.2,1.4`, extracted core). A rail that
@@ -235,11 +311,10 @@ Input above 0.65 V
    whatever the input, so the input only sets the peak coil current, which grows with it.
 
 Continuous conduction
-   The specified cases run discontinuous once the loop has settled, but not always just after
-   the release. At fast_hot and 0.35 V the first cycles after the release run continuous for a
-   few cycles while VC slews down (idle_ns of the loop bench, taken from the release to the end
-   of the run). 10 kohm with the 180 uA sink at 0.35 V, a case outside the specified ones, is
-   continuous at fast_hot by the highest-load table of section 9.
+   At 10 kohm the loop settles discontinuous. At fast_hot and 0.35 V the first cycles after the
+   release run continuous while VC slews down (idle_ns of the loop bench, taken from the release
+   to the end of the run). 10 kohm with the 180 uA sink at 0.35 V runs at the edge of continuous
+   conduction at every corner, as given above.
 
 5 Electrical characteristics
 ----------------------------
@@ -247,7 +322,8 @@ Continuous conduction
 The table gives the least, typical (tt) and greatest figure of each row of the specification
 over the corners and inputs of that row. Every figure comes from `signoff run
 signoff/lubro.toml` or, where the block is named, from `signoff run signoff/NAME.toml`, in the
-CI run of revision 67938b2, whose circuits, layout and benches are those of this revision. The five
+CI run of revision 5d2924a, whose circuits, layout, benches and measurement code are those of this
+revision. The five
 core blocks are simulated from their extracted layouts and the gate driver and power switch from
 their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samples at tt.
 
@@ -264,7 +340,7 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
    * - Output error, every corner, 0.35 and 0.65 V (%)
      - -0.050
      - -0.006
-     - +0.016
+     - +0.015
      - within 4
      - loop, extracted core
    * - Output error, typical, 0.35 and 0.65 V (%)
@@ -304,15 +380,15 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - 1.5 to 2.5
      - oscillator, extracted core
    * - Start-up, first full-swing clock after a 5 us ramp (us)
-     - 5.13
-     - 5.36
-     - 5.95
+     - 5.14
+     - 5.37
+     - 5.96
      - at most 20
      - startup, extracted core
    * - Controller current, divider included, gate charge excluded (uA)
-     - 8.13
-     - 11.33
-     - 15.90
+     - 8.12
+     - 11.21
+     - 15.65
      - at most 16 at tt
      - quiescent at tt; slow_cold and fast_hot from the load-step bench's quiescent deck on a
        1.8 V rail, extracted core
@@ -335,9 +411,9 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - under 1
      - loadstep, extracted core
    * - Phase margin, step estimate, 0.35 and 0.65 V (deg)
-     - 56.0
-     - 61.0 to 62.0
-     - 62.0
+     - 55.4
+     - 60.9 to 62.0
+     - 63.5
      - at least 45
      - loop, extracted core
    * - Phase margin, step estimate, 360 uA (deg)
@@ -347,9 +423,9 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
      - at least 45
      - loadstep, extracted core
    * - Model against transistors, mean output over the 40 cycles before the step at 0.5 V (%)
-     - -0.0002
-     - +0.0006
-     - +0.0041
+     - -0.0006
+     - +0.0004
+     - +0.0044
      - within 1
      - loadstep, model and extracted core
    * - Efficiency at 0.5 V into 10 kohm (%), stretch row
@@ -363,8 +439,11 @@ their schematics ("extracted core"). Offset rows use 30 fixed-seed mismatch samp
 The phase margins are estimates. The cycle means after the load step are fitted to the response
 of a loop of the known structure, with a slow drift and a right-half-plane zero as further
 families, and the margin of the fitted loop is reported, taken low where several fits explain the
-record. At tt, 0.5 V the estimate reads 62.5 degrees against 65.6 degrees from tones on the
-reference, and at 0.35 V 56.5 degrees at fast_hot against 58.5 degrees from tones (section 8).
+record. At tt, 0.5 V the estimate reads 61.6 degrees against 65.6 degrees from tones on the
+reference, and at 0.35 V 55.7 degrees at fast_hot against 58.5 degrees from tones (section 8).
+Both tone figures were taken on earlier revisions and were not repeated on this one. At fast_hot,
+0.35 V the cycle means after the step differ from those of the revision the tones were taken on by
+at most 10 uV (design notes, section 10).
 
 The project adds the rows below for faults found in the design review.
 
@@ -384,10 +463,16 @@ The project adds the rows below for faults found in the design review.
      - 0.036
      - at most 2
      - loop at tt, extracted core
-   * - Highest duty, VC below the ramp floor
-     - 0.798
-     - 0.844
-     - 0.873
+   * - Output error, 0.35 V, 10 kohm and the 180 uA sink, ff and -40 C with bcs passives (%)
+     - -0.226
+     -
+     -
+     - within 4
+     - loop, signoff/full_load.toml, extracted core (output_full_load)
+   * - Highest duty, VC below the ramp floor, 2 MHz bench clock
+     - 0.842
+     - 0.869
+     - 0.885
      - 0.75 to 0.92
      - driver, extracted comparator, schematic driver
    * - Frequency taken by the model, 1.8 V rail (MHz)
@@ -397,20 +482,20 @@ The project adds the rows below for faults found in the design review.
      - 1.5 to 2.5
      - loadstep, extracted oscillator
    * - Model droop against the transistors' droop at the 360 uA step (%)
-     - -9.4
-     - -5.8
-     - -4.1
+     - -9.9
+     - -5.9
+     - -4.2
      - within 20
      - loadstep, model and extracted core
    * - Model cycle means over the 60 us after the step, against the transistors' (% of 1.8 V)
      - 0.023
-     - 0.029
-     - 0.038
+     - 0.028
+     - 0.040
      - at most 0.2
      - loadstep, model and extracted core
    * - Phase margin of the main job's run, step estimate at tt, 0.5 V (deg)
      -
-     - 63.2
+     - 61.6
      -
      - at least 45
      - loop at tt, 0.5 V, extracted core (main_phase_margin)
@@ -463,13 +548,13 @@ caption says otherwise.
 .. figure:: figures/startup_release.png
 
    Output and VC from the pre-charge through the release at 25 us, 0.5 V input, 10 kohm. Transistors
-   from the loop bench at tt in the CI run of revision 67938b2, model from model/lubro.sv with the
+   from the loop bench at tt in the CI run of revision 5d2924a, model from model/lubro.sv with the
    tt parameters of the load-step bench in the same run.
 
 .. figure:: figures/load_step.png
 
    Cycle-mean output at the 180 to 360 uA load step, 0.5 V input. Transistors from the loadstep
-   bench at tt in the CI run of revision 67938b2 (`signoff run signoff/lubro.toml`), model with
+   bench at tt in the CI run of revision 5d2924a (`signoff run signoff/lubro.toml`), model with
    the same step.
 
 .. figure:: figures/output_input.png
@@ -482,10 +567,10 @@ caption says otherwise.
 
    Efficiency against input at 10 kohm, from the same runs as the figure above.
 
-These two figures were not remade at this revision. The sweep now marks the 0.30 V runs at tt
-and fast_hot as not settled, and doc/plots.py refuses a sweep with a failed 10 kohm run, so both
-still show the sweeps and transistor points of the previous revision. The records in doc/records
-are of this revision.
+These two figures were not remade at this revision. The sweep marks the 0.30 V run at fast_hot
+as not settled, and doc/plots.py refuses a sweep with a failed 10 kohm run, so both still show the
+sweeps and transistor points of an earlier revision. The sweep records in doc/records are of this
+revision.
 
 .. figure:: figures/highest_load.png
 
@@ -646,14 +731,13 @@ Storage capacitor
    with about 66 degrees. These two cases were estimated, not simulated.
 
 Harvester and input
-   The specified cases (0.35 to 0.65 V at 10 kohm, and 0.5 V with the 180 uA sink) run
-   discontinuous once the loop has settled, and the first cycles after the release can run
-   continuous (section 4). 10 kohm with the sink at 0.35 V is not a specified case, and it is
-   continuous at fast_hot (0.36 mA against 0.32 mA, doc/records/highest_load.csv). Heavier
-   loads are given by the model's sweep in the table below, at tt. Beyond the heaviest
-   discontinuous load the loop, which is compensated for discontinuous conduction, can break
-   into a limit cycle, and such loads are not recommended. At 0.30 V, below the specified range,
-   the duty reaches the blanking limit in part of the cycles even at 10 kohm.
+   At 10 kohm the specified inputs run discontinuous once the loop has settled, and the first
+   cycles after the release can run continuous (section 4). 10 kohm with the 180 uA sink draws
+   0.36 mA and runs at the edge of continuous conduction at 0.35 V, where ff transistors make the
+   loop step between the two modes (section 4). Heavier loads are given by the model's sweep in
+   the table below, at tt. Beyond the heaviest discontinuous load the loop, which is compensated
+   for discontinuous conduction, can break into the same cycle, and such loads are not
+   recommended.
 
 The next table gives the heaviest load at tt that holds the output within 4% and the heaviest
 that also stays discontinuous, from doc/records/highest_load.csv (`make sweep`, model).
@@ -668,28 +752,28 @@ that also stays discontinuous, from doc/records/highest_load.csv (`make sweep`, 
      - Discontinuous (kohm)
      - Discontinuous (mA)
    * - 0.30
-     - none
-     - none
-     - none
-     - none
+     - 3.90
+     - 0.46
+     - 6.8
+     - 0.26
    * - 0.35
-     - 2.90
-     - 0.62
+     - 4.36
+     - 0.41
      - 5.6
      - 0.32
    * - 0.40
-     - 2.31
-     - 0.78
+     - 2.90
+     - 0.62
      - 3.9
      - 0.46
    * - 0.45
-     - 2.56
-     - 0.70
+     - 2.63
+     - 0.68
      - 3.3
      - 0.54
    * - 0.50
-     - 1.84
-     - 0.98
+     - 1.89
+     - 0.95
      - 2.7
      - 0.67
    * - 0.55
@@ -698,13 +782,13 @@ that also stays discontinuous, from doc/records/highest_load.csv (`make sweep`, 
      - 2.2
      - 0.82
    * - 0.60
-     - 1.00
-     - 1.79
+     - 1.45
+     - 1.24
      - 1.8
      - 1.00
    * - 0.65
-     - 1.14
-     - 1.57
+     - 1.20
+     - 1.50
      - 1.5
      - 1.20
    * - 0.70
@@ -713,12 +797,14 @@ that also stays discontinuous, from doc/records/highest_load.csv (`make sweep`, 
      - 1.5
      - 1.20
 
-Over the corners the heaviest discontinuous load at 0.35 V lies between 5.5 kohm (slow_cold) and
-5.6 kohm (tt, fast_hot), and at 0.65 V between 1.5 and 1.8 kohm. A load holds only where the mean
-over cycles 150 to 200 lies within 4% and the first and last ten cycle means of that window agree
-within 0.2%, so a load that breaks into a limit cycle or is still drifting does not hold. At
-0.30 V, below the specified range, even 10 kohm does not settle at tt and fast_hot. The load steps of the sweep are the
-E12 values, so the discontinuous column is resolved to one E12 step.
+Over the corners the heaviest load that holds 4% at 0.35 V lies between 0.41 mA (tt) and 0.68 mA
+(fast_hot), and the heaviest discontinuous load between 4.7 kohm (slow_cold) and 5.6 kohm (tt,
+fast_hot). A load holds only where the mean over cycles 150 to 200 lies within 4% and the first
+and last ten cycle means of that window agree within 0.2%, so a load that breaks into a limit
+cycle or is still drifting does not hold. fast_hot holds 0.37 mA at 0.40 V against 0.68 mA at
+0.35 V, because the next heavier load at 0.40 V drifts 0.21% across the window. At 0.30 V, below the specified range, 10 kohm does not settle at fast_hot (+0.28%
+across the window). The load steps of the sweep are the E12 values, so the discontinuous column is
+resolved to one E12 step.
 
 Enable and start-up
    EN low holds the switch off and VC and C1 at the rail, so the release starts at zero duty
@@ -745,7 +831,7 @@ Icarus Verilog with its parameters on the command line. Each block is written as
 
 The parameters are measured at each corner by the load-step bench (the decks in benches/model,
 driven by measure/loadstep_bench.py) on the same extracted netlists that the transistor runs use,
-on a 1.8 V rail. The next table gives them, from the CI run of revision 67938b2
+on a 1.8 V rail. The next table gives them, from the CI run of revision 5d2924a
 (build/signoff/lubro/spec/loadstep/CORNER_vin_0.5/parameters.json).
 
 .. list-table::
@@ -781,9 +867,9 @@ on a 1.8 V rail. The next table gives them, from the CI run of revision 67938b2
      - 0.771
      - 0.785
    * - blanking_ns
-     - 63.6
-     - 90.8
-     - 45.5
+     - 51.4
+     - 59.9
+     - 44.5
    * - gate_on_delay_ns, gate_off_delay_ns
      - 2.1, 3.0
      - 2.0, 3.1
@@ -821,9 +907,9 @@ on a 1.8 V rail. The next table gives them, from the CI run of revision 67938b2
      - 0.66666
      - 0.66666
    * - supply_current_ua
-     - 11.34
-     - 8.14
-     - 15.92
+     - 11.21
+     - 8.12
+     - 15.65
 
 The model runs through the same release and load step as the transistors. The next table compares
 the mean output over the 40 cycles before the step (on the tail of the release), the droop, and
@@ -842,17 +928,17 @@ load-step folders, doc/records/model_agreement.csv).
    * - tt
      - 1.79684, 1.79685
      - 0.424, 0.399
-     - -5.8
-     - 0.029
+     - -5.9
+     - 0.028
    * - slow_cold
-     - 1.79319, 1.79327
-     - 0.329, 0.298
-     - -9.4
-     - 0.038
+     - 1.79320, 1.79328
+     - 0.329, 0.296
+     - -9.9
+     - 0.040
    * - fast_hot
      - 1.79962, 1.79961
-     - 0.549, 0.527
-     - -4.1
+     - 0.550, 0.527
+     - -4.2
      - 0.023
 
 At 0.45 V, an input that no CI row uses, the transistor loop settles at 1.79955 V and the model at

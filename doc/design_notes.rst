@@ -120,10 +120,16 @@ kept. Figures are from the schematic at the corner named.
        C_r R_th as the period does, and the highest duty is 0.878 to 0.887 at the seven corners
        of section 10.
    * - loop bench, 0.35 V with the 180 uA sink
-     - At tt and -40 C ngspice stopped at 142.0 us with 'timestep too small' in the rectifier, as
-       the switch turned on into a conducting rectifier.
+     - At tt and -40 C ngspice stopped at 142.0 us with 'timestep too small' in the rectifier,
+       where the blanking ended with the rectifier still carrying 1 mA.
      - itl4=1000. The run then went through, as it did with a 1 ns largest step, abstol 1e-11 or
        gmin 1e-11, and the four runs agreed within 0.002% of the output.
+   * - margin estimate
+     - In the CI run of bc2654a the loop at fast_hot, 0.35 V gave no margin: a converter pole left
+       a hair inside its bound carried its whole spread into the crossover and the zero, and the
+       standard error read 6.7 degrees.
+     - The bounds enter the covariance as information (section 10.4). The record reads 55.7
+       degrees and is a test case.
 
 2 Departures from the plan
 --------------------------
@@ -1584,6 +1590,106 @@ and it refused. The drift family of section 9.3 takes the fall as a drift with i
 constant and reads the loop through it. Its figure of 49.75 degrees lies 8.7 degrees below the
 tones. Why it reads that far low was not traced further.
 
+The crossings were run again on revision 5d2924a, with the RC blanking timer, itl4=1000 and the
+margin estimate of section 10.4 (`make crossings`, extracted core). The table gives the loop's
+figures; the least idle time is taken from the release to the end of the run.
+
+.. list-table:: Closed loop at the crossings, revision 5d2924a (extracted core)
+   :header-rows: 1
+   :widths: 12 8 12 12 12 8 12 14 10
+
+   * - Crossing
+     - Input
+     - Window error
+     - Last 20 cycles
+     - Release peak
+     - VC
+     - Least idle, from release
+     - Margin estimate
+     - Efficiency
+   * - ss_hot
+     - 0.35 V
+     - +0.001%
+     - +0.018%
+     - +0.053%
+     - 1.09 V
+     - 135 ns
+     - 62.64 deg
+     - 61.8%
+   * - ss_hot
+     - 0.65 V
+     - +0.013%
+     - +0.034%
+     - +0.070%
+     - 1.33 V
+     - 243 ns
+     - 61.83 deg
+     - 66.7%
+   * - ff_cold
+     - 0.35 V
+     - -0.035%
+     - -0.003%
+     - +0.020%
+     - 0.83 V
+     - 0.5 ns
+     - 59.82 deg
+     - 55.3%
+   * - ff_cold
+     - 0.65 V
+     - -0.056%
+     - -0.025%
+     - +0.004%
+     - 1.04 V
+     - 146 ns
+     - 60.59 deg
+     - 58.9%
+   * - tt_wcs
+     - 0.35 V
+     - -0.054%
+     - -0.024%
+     - +0.014%
+     - 0.99 V
+     - 109 ns
+     - 63.85 deg
+     - 60.3%
+   * - tt_wcs
+     - 0.65 V
+     - -0.041%
+     - -0.010%
+     - +0.028%
+     - 1.19 V
+     - 299 ns
+     - 59.45 deg
+     - 64.3%
+   * - tt_bcs
+     - 0.35 V
+     - +0.038%
+     - +0.061%
+     - +0.083%
+     - 0.92 V
+     - 0.4 ns
+     - 57.98 deg
+     - 57.7%
+   * - tt_bcs
+     - 0.65 V
+     - -0.004%
+     - +0.018%
+     - +0.045%
+     - 1.17 V
+     - 165 ns
+     - 62.00 deg
+     - 61.7%
+
+The loop regulates within 0.06% at every crossing. At ff_cold, 0.35 V the duty no longer stays at
+its ceiling after the release, so the output recovers before the window and the late error is
+-0.003% against +0.42% before. The margin estimate there reads 59.82 degrees, 2.1 degrees below
+the 61.90 degrees at 18.83 kHz that tones on the reference give on this revision (`signoff sim
+corners/records.toml loopgain --corner ff_cold --at vin=0.35`, measure/loopgain.py as its post
+script). On the revision before the repair the tones gave 58.45 degrees and the estimate 49.75. The start-up and driver benches at the five crossings give the first full-swing clock
+edge 5.06 to 5.49 us after the rail ramp starts (ff_hot_low slowest), the highest duty 0.847
+(ss_hot) to 0.887 (ff_cold), inside the 0.75 to 0.92 of driver_max_duty, and the PWM comparator's
+delay in the driver bench 12.0 to 15.5 ns (ss_hot slowest).
+
 10 Duty ceiling at the fastest clock
 ------------------------------------
 
@@ -1593,9 +1699,9 @@ tones. Why it reads that far low was not traced further.
 The specification asks for row 1 at every corner with the 10 kohm load and the 180 uA sink, and
 it does not leave out 0.35 V with the sink on. The loop bench takes the sink as the parameter
 isink, on from the start, and signoff/full_load.toml holds the case at ff and -40 C with bcs
-passives as the row output_full_load. On the revision before the repair the row failed, and the
-same case failed or came close at the other corners (`signoff sim corners/full_load.toml loop
---corner CORNER`, extracted core). The drift is the difference of the last and first ten cycle
+passives as the row output_full_load. On the revision before the repair the row failed, the same
+case ran with the duty at its ceiling at tt and -40 C, and it held at the other corners
+(`signoff sim corners/full_load.toml loop --corner CORNER`, extracted core). The drift is the difference of the last and first ten cycle
 means of the window.
 
 .. list-table:: 0.35 V with the 180 uA sink, before the repair
@@ -1726,3 +1832,127 @@ of 3 to 10 ns. With four units and 74 fF it runs from 45.5 to 50.6 ns over the s
 (gate driver alone, ideal clock through 1 kohm, tt), and the clear switch is 2 um wide so that
 it empties the capacitor within a 3 ns pulse. The extracted oscillator's pulse is 8 to 13 ns
 over the corners, near the driver bench's 10 ns.
+
+10.3 The case after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make full-load` on revision 5d2924a (extracted core) gives the table below. The peak to peak is
+that of the cycle means over cycles 150 to 200, and the highest coil current at turn-on shows
+where a cycle starts in continuous conduction.
+
+.. list-table:: 0.35 V with the 180 uA sink, after the repair
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - Corner
+     - Window error
+     - Drift
+     - Peak to peak
+     - Mean duty
+     - VC
+     - Coil current at turn-on
+   * - tt
+     - -0.234%
+     - +0.220%
+     - 0.26%
+     - 0.820
+     - 0.774 V
+     - 0.08 mA
+   * - tt_cold
+     - -0.259%
+     - +0.212%
+     - 0.26%
+     - 0.843
+     - 0.750 V
+     - 0.04 mA
+   * - tt_hot
+     - -0.228%
+     - +0.167%
+     - 0.21%
+     - 0.798
+     - 0.800 V
+     - 0.08 mA
+   * - slow_cold
+     - -0.094%
+     - +0.097%
+     - 0.12%
+     - 0.755
+     - 0.854 V
+     - 0.05 mA
+   * - ss_hot
+     - -0.099%
+     - +0.101%
+     - 0.13%
+     - 0.732
+     - 0.895 V
+     - 0.06 mA
+   * - ff_cold
+     - -0.226%
+     - +0.358%
+     - 0.51%
+     - 0.808
+     - 0.736 V
+     - 3.93 mA
+   * - fast_hot
+     - -0.274%
+     - -0.096%
+     - 0.39%
+     - 0.791
+     - 0.778 V
+     - 4.43 mA
+
+Every corner holds the row with VC 0.26 V or more above the 0.48 V where ff_cold sat before the
+repair. At tt and ss the cycle means rise on the release's tail across the window and the
+converter sits at the edge of continuous conduction. With ff transistors the output does not
+settle to one level. The duty creeps up through discontinuous conduction while the output sags
+(0.75 to 0.85 at ff_cold), then the converter runs continuous at its ceiling for about five
+cycles, the coil current builds up to 9 mA, the output rises 0.5% and VC backs off, and the
+cycle repeats every 22 to 26 cycles. The same cycle was in the loop at fast_hot before the repair
+(0.877 at its ceiling, 0.36% peak to peak), and the model at fast_hot shows it as well
+(`python3 model/run.py` with the fast_hot parameters, 0.35 V, the sink on from the start).
+
+The cause is the compensation, which is made for discontinuous conduction. There the converter's
+gain from the duty to the output is about 2 V with a pole near 0.7 kHz at this load, which puts
+the crossover near 17 kHz. In continuous conduction the gain is about 14 V, and the coil, seen
+as L / (1 - D)^2 (about 1 mH at D near 0.85), adds a second pole. With the harvester's 5 ohm and
+the switch the two poles lie near 4 and 66 kHz, so the crossover would move above 200 kHz, past
+the C2 pole. These figures are estimates by hand from the averaged converter, not simulated. The loop therefore holds no continuous operating point, and the
+converter steps between the two modes. Holding the case in continuous conduction would take
+another compensation or current-mode control, neither of which this repair makes. The row's mean
+holds within 0.3%, and the swing stays under the 1% of cycle-mean ripple that row 6 allows after
+a step. signoff/pending lists the swing.
+
+The loop bench's margin estimate after the 18 uA step at cycle 206 reads 63.6 degrees at tt,
+54.1 at tt_hot, 62.9 at slow_cold and 63.0 at ss_hot. At tt_cold it refuses the record, because
+the fit puts the R1 C1 zero on its floor, and at ff_cold and fast_hot the loop model leaves 9.7%
+and 12.1% of the response unexplained, as the cycle above is no small-signal response. None of
+these is a row.
+
+10.4 Margin estimate at fast_hot, 0.35 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run with the repaired driver (revision bc2654a) failed loop_phase_margin at
+fast_hot, 0.35 V: the estimate refused the record as undecided (58.4 degrees, standard error 6.7
+degrees). The cycle means after the step differ from those of the revision before by at most 10 uV,
+where the estimate read 56.6 degrees. On the new record the drift family halved the residual, and
+two of its fits left the converter pole 0.0002 and 0.0017 in log above its 10 Hz bound, outside
+the 1e-4 that counts as held. The pole was then undetermined and correlated to 0.999 with the
+crossover and the zero. Its own standard error was capped at the even spread over its range, but
+the crossover's and the zero's errors still carried its whole spread, so the margin's standard
+error read 7 to 8.5 degrees.
+
+Each bound now adds an even spread over its range to the fit's information before the covariance
+is inverted, so a poorly determined parameter's spread is limited in every parameter it trades
+with. The refused record reads 55.7 degrees and is kept as a test case, which fails with the old
+cap. The other transistor records in tests/cases/margin read as before to 0.001 degree, and every
+test of tests/test_margin.py passes. The grid of synthetic loops (10 to 50 kHz, 35 to 70 degrees)
+now reads 0.64 to 0.70 degrees low. In the CI run of revision 5d2924a the loop records at tt read
+62.0 degrees at 0.35 V (60.3 before) and 61.6 at 0.5 V (61.7), and the others as before.
+
+10.5 CI time
+~~~~~~~~~~~~
+
+The CI run of revision 5d2924a on a clean clone (`.ci/run`, 330 tests, every configuration
+SIGNOFF PASS) took 246.4 CPU-minutes and 70.5 minutes of wall time, while records ran beside it on
+other cores. The configuration signoff/full_load.toml adds one loop run of about 15 CPU-minutes
+(909 s of wall time in the first run). The aim of 150 CPU-minutes is not met.

@@ -43,9 +43,10 @@ names the bench, row or unit test that covers it, and says so where nothing cove
      - Stability rows cover only the specified cases. The datasheet takes the highest load from
        the model.
      - `make sweep` runs the model over 0.30 to 0.70 V and down from 10 kohm at every corner
-       (doc/records/highest_load.csv). At 0.35 V the output holds 4% to 0.44 to 1.08 mA and stays
-       discontinuous to 0.32 to 0.44 mA over the corners, so 10 kohm with the sink (0.36 mA) is
-       at the edge of continuous conduction there. Datasheet section 9.
+       (doc/records/highest_load.csv). At 0.35 V the output holds 4% to 0.41 to 0.68 mA and stays
+       discontinuous to 0.32 to 0.38 mA over the corners, so 10 kohm with the sink (0.36 mA) is
+       at the edge of continuous conduction there. Row output_full_load (E5). Datasheet
+       section 9.
    * - R4
      - The AC stability bench put an averaged modulator between IP blocks.
      - medium
@@ -70,8 +71,8 @@ names the bench, row or unit test that covers it, and says so where nothing cove
    * - R7
      - One reset pulse could not set both the period error and the maximum duty.
      - medium
-     - A 60 ns set blanking in gate_driver limits the duty. The oscillator pulse only discharges
-       the ramp.
+     - A set blanking in gate_driver limits the duty. The oscillator pulse only discharges the
+       ramp.
      - The oscillator bench prints pulse_ns. The driver bench prints duty_max, held by the
        project's row driver_max_duty at every corner.
    * - R8
@@ -348,7 +349,8 @@ planned part stands on the pending list.
 The revision that landed the repairs of section 4 was run again from a clean clone, and its
 repaired cells, layout script and benches were read. The margin estimate was tried on loops that
 its tests did not use, and the oscillator was extracted again with all its wiring. Four cases would
-still have stopped a tape-out review. Each is repaired in the revision that follows it.
+still have stopped a tape-out review. Each is repaired in the revision that follows it. E5 was
+found later, in the closed loop at 0.35 V with the sink.
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +413,9 @@ still have stopped a tape-out review. Each is repaired in the revision that foll
        model_step at every corner. The CPU time of the whole CI run is printed at its end and
        recorded in the design notes, section 9.5: 221.3 CPU-minutes at revision 67938b2, so the
        aim of 150 is not met and CI still does not fit a 2-core machine.
+   * - E5
+     - 0.35 V, 10 kohm and the 180 uA sink at ff, -40 C: the blanking held the duty to 0.829 at
+       2.36 MHz, and the output fell 5.56%.
+     - high
+     - RC blanking timer, ceiling 0.878 to 0.887.
+     - Row output_full_load, `make full-load`.

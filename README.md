@@ -20,7 +20,7 @@ capacitor and load are bench models in `benches/power_stage.spice`.
                           ^    ^            v
                      clk  |    +--set-- pwm_comparator <-- ramp
                           +--------------------------- oscillator
-                     bias_reference --> ibias_osc, _pwm, _ea, _drv
+                     bias_reference --> ibias_osc, _pwm, _ea
 ```
 
 ## 2 Results
@@ -29,7 +29,8 @@ The table gives the worst figure of each row of the specification over its corne
 The five core blocks (reference, oscillator, PWM comparator, error amplifier and divider) are
 drawn, and every row below runs on their extracted netlists, with the gate driver and power switch
 as schematics. The figures come from `signoff run signoff/lubro.toml` in the CI run of revision
-67938b2 on a clean clone, whose circuits, layout and benches are those of this revision.
+5d2924a on a clean clone, whose circuits, layout, benches and measurement code are those of this
+revision.
 
 | row | limit | worst figure | at | bench | netlist | status |
 |---|---|---|---|---|---|---|
@@ -37,12 +38,12 @@ as schematics. The figures come from `signoff run signoff/lubro.toml` in the CI 
 | output_typical | within 2% | -0.025% | tt, 0.65 V | loop | extracted core | met |
 | offset_3sigma | at most 10 mV | 6.30 mV | tt, 30 samples | offset | extracted amplifier and divider | met |
 | frequency | 1.5 to 2.5 MHz | 1.639 to 2.326 MHz | slow_cold 1.8 V, fast_hot 1.6 V | oscillator | extracted core | met |
-| startup | at most 20 us | 5.95 us | slow_cold | startup | extracted core | met |
-| quiescent_current | at most 16 uA | 11.34 uA | tt | quiescent | extracted core | met |
+| startup | at most 20 us | 5.96 us | slow_cold | startup | extracted core | met |
+| quiescent_current | at most 16 uA | 11.21 uA | tt | quiescent | extracted core | met |
 | load_step_droop | under 3% | 0.55% | fast_hot | loadstep | extracted core | met |
 | load_step_recovery | at most 50 us | 0 us (never left 2%) | every corner | loadstep | extracted core | met |
 | load_step_ripple | under 1% | 0.47% | slow_cold | loadstep | extracted core | met |
-| loop_phase_margin | at least 45 deg | 56.0 deg (estimate) | slow_cold, 0.65 V | loop | extracted core | met |
+| loop_phase_margin | at least 45 deg | 55.4 deg (estimate) | slow_cold, 0.65 V | loop | extracted core | met |
 | load_step_phase_margin | at least 45 deg | 55.3 deg (estimate) | slow_cold | loadstep | extracted core | met |
 | model_agreement | within 1% | +0.004% | slow_cold, 0.5 V | loadstep | model and extracted core | met |
 | efficiency (stretch) | at least 60% | 61.6% | tt, 0.5 V | loop | extracted core | met |
@@ -56,11 +57,14 @@ of a loop of the known structure (integrator, R1 C1 zero, C2 pole, converter pol
 up to 3 cycles), with a slow drift and a right-half-plane zero as further families, and the lowest
 margin among the fits near the best, less two standard errors, is reported. A fitted R1 C1 zero
 below its corner range, and a right-half-plane zero within ten crossovers, are refused, and a
-refused record fails the row. On synthetic loops with the design's zero from 10 to 50 kHz and 35
-to 70 degrees the estimate reads 0.54 to 0.94 degrees low, and it reads through the drift cases
-of the design review. On the transistors it reads 62.5 degrees at tt, 0.5 V against 65.6 degrees
-from tones on the reference, 56.5 degrees at fast_hot, 0.35 V against 58.5 degrees, and 49.8
-degrees at ff, -40 C, 0.35 V against 58.5 degrees (design notes, sections 9.3 and 9.6).
+refused record fails the row. Each parameter's bounds enter the fit's covariance as an even
+spread over its range, so a poorly determined converter pole does not swamp the standard error.
+On synthetic loops with crossovers from 10 to 50 kHz and 35 to 70 degrees the estimate reads 0.64
+to 0.70 degrees low, and it reads through the drift cases of the design review. On the
+transistors it reads 61.6 degrees at tt, 0.5 V against 65.6 degrees from tones on the reference
+and 55.7 degrees at fast_hot, 0.35 V against 58.5 degrees, both tone figures from earlier
+revisions, and 59.8 degrees at ff, -40 C, 0.35 V against 61.9 degrees from tones on this revision
+(design notes, sections 9.3, 9.6 and 10.4).
 
 The load-step ripple window opens after the droop's lowest point, and still holds the recovery of
 the cycle means from it along the R1 C1 tail, so load_step_ripple bounds the ripple from above.
@@ -69,15 +73,26 @@ The project's own rows hold cases of the design review.
 
 | row | limit | worst figure | at | bench | netlist |
 |---|---|---|---|---|---|
+| output_full_load | within 4% | -0.226% | ff, -40 C, bcs passives, 0.35 V, 10 kohm and the 180 uA sink | loop (signoff/full_load.toml) | extracted core |
 | release_overshoot | at most 2% above 1.8 V | +0.036% | tt, 0.35 V | loop | extracted core |
 | main_output | within 2% | -0.030% | tt, 0.5 V | loop | extracted core |
-| main_phase_margin | at least 45 deg | 63.2 deg (estimate) | tt, 0.5 V | loop | extracted core |
+| main_phase_margin | at least 45 deg | 61.6 deg (estimate) | tt, 0.5 V | loop | extracted core |
 | main_release_overshoot | at most 2% above 1.8 V | +0.029% | tt, 0.5 V | loop | extracted core |
-| driver_max_duty | 0.75 to 0.92 | 0.80 to 0.87 | slow_cold, fast_hot | driver | extracted comparator, schematic driver |
+| driver_max_duty | 0.75 to 0.92 | 0.84 to 0.88 | slow_cold, fast_hot | driver | extracted comparator, schematic driver |
 | model_frequency | 1.5 to 2.5 MHz | 1.639 to 2.322 MHz | slow_cold, fast_hot | loadstep | extracted oscillator, taken by the model |
-| model_droop | within 20% of the transistors' droop | -9.4% | slow_cold, 0.5 V | loadstep | model and extracted core |
-| model_step | within 0.2% of the transistors' cycle means | 0.038% | slow_cold, 0.5 V | loadstep | model and extracted core |
+| model_droop | within 20% of the transistors' droop | -9.9% | slow_cold, 0.5 V | loadstep | model and extracted core |
+| model_step | within 0.2% of the transistors' cycle means | 0.040% | slow_cold, 0.5 V | loadstep | model and extracted core |
 | frequency_mismatch (oscillator) | 1.5 to 2.5 MHz at 3 sigma | 1.565 to 2.387 MHz | slow_cold 1.6 V, fast_hot 1.6 V, 30 samples | oscillator | extracted oscillator |
+
+The heaviest specified case, 0.35 V with 10 kohm and the 180 uA sink, is judged in CI at ff and
+-40 C with bcs passives, the corner with the fastest clock, by signoff/full_load.toml. The gate
+driver's blanking is an RC of rppd and cmim, so the highest duty keeps its share of the period and
+lies between 0.878 and 0.887 at tt, ss and ff at -40 and 105 C (ceiling bench, `make full-load`).
+`make full-load` also runs the case at those corners and at tt: the mean output error lies
+between -0.09% and -0.27% at all seven. With ff transistors the loop steps between discontinuous
+and continuous conduction every 22 to 26 cycles, and the cycle means swing 0.51% peak to peak at
+-40 C and 0.39% at 105 C, because the compensation is made for discontinuous conduction
+(datasheet, section 4). That swing stands on the pending list.
 
 The load-step bench measures the real-number model's parameters on the blocks of each corner,
 runs the transistor load step at 0.5 V and runs the model through the same release and step. It
@@ -119,17 +134,17 @@ draws.
 
 The closed loop was also run outside CI at the crossings of the specification's ranges (ss at
 105 C, ff at -40 C, tt with wcs and with bcs passives) on the extracted core, with `make crossings`.
-It regulates within 0.42% at every crossing and is discontinuous once settled, with at least 74 ns
-of idle time a cycle (ff, -40 C, 0.35 V). Those runs were made before the configuration set
-itl4=300 and were not repeated with it. The design notes (sections 5 and 9.6) give every figure
-and its command.
+On revision 5d2924a it regulates within 0.06% at every crossing, and the margin estimate reads
+57.98 to 63.85 degrees. At 0.35 V with bcs passives (tt and ff, -40 C) a few cycles after the
+release run continuous (0.4 and 0.5 ns of least idle time). The design notes (sections 5 and 9.6)
+give every figure and its command.
 
 The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest figure, the
 typical curves, the loss breakdown, the loop gain and the model. Its main curves are below, made by
 `make plots` (doc/plots.py). The first two come from the loop and loadstep benches at tt on the
-extracted core in the CI run of revision 67938b2, with the model overlaid, the last two from the
+extracted core in the CI run of revision 5d2924a, with the model overlaid, the last two from the
 model's sweeps (`make sweep`) and tones on the reference (`make stability`, `make records`). The
-efficiency curve was not remade at this revision and shows the previous one (datasheet,
+efficiency curve was not remade at this revision and shows an earlier one (datasheet,
 section 6).
 
 | | |
@@ -148,8 +163,10 @@ Two commands do everything on a fresh machine with the PDK and the tools below.
 
 `make bench BENCH=oscillator CORNER=slow_cold` runs one bench at one corner while designing.
 `JOBS=N` limits every signoff call of the Makefile to N cores (default: all).
-`make crossings` repeats the crossing runs outside CI, and `make pictures` redraws the layout
-pictures in `doc/figures` with `doc/layouts.py`.
+`make crossings` repeats the crossing runs outside CI, `make full-load` runs the loop at 0.35 V
+with the 180 uA sink and the highest duty with the oscillator's own clock at tt, ss and ff at -40
+and 105 C and at tt, and `make pictures` redraws the layout pictures in `doc/figures` with
+`doc/layouts.py`.
 
 The model and the records are made outside CI by the targets below. Each record in `doc/records`
 names the command, corner and revision that made it.
@@ -197,6 +214,7 @@ The project needs these tools on the machine:
 `signoff/pending` lists every row that is not met and every part that is not built yet, each with
 its reason. CI prints it at the end of every run.
 At this revision every row of the specification is met. The list holds the parts of burst mode,
-the integrated cold start and the rest of the layout, which are planned and not built yet, and
-the CI time: the whole .ci/run of revision 67938b2 took 221.3 CPU-minutes, more than a 2-core
-machine finishes within CI's 120 minutes (design notes, section 9.5).
+the integrated cold start and the rest of the layout, which are planned and not built yet, the
+swing of the cycle means at 0.35 V with the sink and ff transistors, and the CI time: the whole
+.ci/run of revision 5d2924a took 246.4 CPU-minutes, more than a 2-core machine finishes within
+CI's 120 minutes (design notes, section 10.5).
