@@ -205,7 +205,7 @@ The project needs these tools on the machine:
 | `model/` | the real-number SystemVerilog model (`lubro.sv`), its testbench, its runner and its sweeps |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
 | `layout/` | `draw.py`, the KLayout script that draws the five core blocks into `build/gds` |
-| `signoff/` | one configuration for the whole controller and one for each drawn block, the locked limits, and the pending list |
+| `signoff/` | one configuration for the whole controller, one for the case at 0.35 V with the sink at ff and -40 C, one for each drawn block, the cells and simulator options that the first two share (`parts/controller.toml`), the locked limits, and the pending list |
 | `corners/` | the crossing corners and the record and temperature runs, outside CI |
 | `doc/` | the datasheet, the design review, the design notes, the records and the figures with their scripts |
 
